@@ -1,0 +1,45 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+STAIRCASE_LOG := build/signoff/foysar.sim.staircase_schematic/spec/staircase_schematic/typical/command.log
+
+.PHONY: all setup netlists test signoff check staircase clean
+
+all: netlists
+
+setup:
+	bash tools/setup.sh
+
+netlists: $(NETLISTS)
+
+# xschem writes the top level as a commented subckt with a closing .end; the benches need a plain subckt
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/netlist $(HOME)/.xschem
+	$(XSCHEM) -o build/netlist -N $*.raw.spice $< >build/netlist/$*.log 2>&1
+	@test -s build/netlist/$*.raw.spice || { cat build/netlist/$*.log; exit 1; }
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/$*.raw.spice >$@
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
+
+test: netlists
+	python3 -m pytest -q tests
+
+signoff: netlists
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+check: setup
+	$(MAKE) test
+	$(MAKE) signoff
+
+# the typical staircase on the schematic, with its 64 codes
+staircase: setup netlists
+	signoff sim signoff/foysar.toml staircase_schematic --corner typical
+	@sed -n '/^level/,/^abandoned/p' $(STAIRCASE_LOG)
+
+clean:
+	rm -rf build

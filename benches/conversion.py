@@ -1,0 +1,70 @@
+"""Conversion time next to the midscale threshold: slowest of three conversions around it."""
+
+import sys
+
+import foysar_run as run
+from foysar_run import BenchError
+
+sys.path.insert(0, str(run.ROOT))
+from tools import search, waveform  # noqa: E402
+
+WORKERS = 8
+BRACKET_LSB = (-16.0, 16.0)
+RESOLUTION_LSB = 0.01
+FIRST_DECISION_NS = 25e-9
+
+
+def first_decisions(corner, round_number, inputs_lsb):
+    """D9 of the first conversion after the supply ramp, for each input, read well after decision 1."""
+    decks = []
+    for index, value in enumerate(inputs_lsb):
+        path = corner.folder / f"round{round_number}" / f"point{index}" / "first.sp"
+        text = run.converter_deck(
+            corner, [value * run.LSB], path.with_name("waves.txt"), f"msb threshold point {index}",
+            stop=run.sample_time(0) + FIRST_DECISION_NS,
+        )
+        decks.append((path, text))
+    run.run_decks(decks, WORKERS)
+    results = []
+    for path, _ in decks:
+        waves = waveform.read(path.with_name("waves.txt"))
+        results.append(waveform.value_at(waves.time, waves["v(d9)"], waves.time[-1]) > corner.vdd / 2)
+    return results
+
+
+def main():
+    corner = run.Corner.from_environment()
+    rounds = iter(range(100))
+    threshold = search.parallel_bisect(
+        lambda points: first_decisions(corner, next(rounds), points),
+        BRACKET_LSB, RESOLUTION_LSB, WORKERS - 1, max_rounds=8,
+    )
+    print(f"msb_threshold_lsb = {threshold:.4f}")
+
+    inputs = [threshold, threshold - 0.25, threshold + 0.25]
+    decks = []
+    for index, value in enumerate(inputs):
+        path = corner.folder / "convert" / f"input{index}" / "convert.sp"
+        text = run.converter_deck(corner, [value * run.LSB], path.with_name("waves.txt"), f"conversion at {value:+.3f} lsb")
+        decks.append((path, text))
+    logs = run.run_decks(decks, WORKERS)
+
+    slowest = 0.0
+    for (path, _), value, log in zip(decks, inputs, logs):
+        waves = waveform.read(path.with_name("waves.txt"))
+        (code, decided), = run.read_codes(waves, [0], corner.vdd)
+        points, cpu = run.run_statistics(log)
+        shown = f"{decided * 1e9:.3f} ns" if decided is not None else "not finished"
+        print(f"input {value:+.3f} lsb: code {code}, {shown}, {points} time points, {cpu:.1f} s")
+        if decided is None:
+            raise BenchError(f"the conversion at {value:+.3f} lsb did not finish before CLK rose")
+        slowest = max(slowest, decided)
+    print(f"time_ns = {slowest * 1e9:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, waveform.WaveformError, search.SearchError) as error:
+        print(f"conversion: {error}", file=sys.stderr)
+        sys.exit(1)

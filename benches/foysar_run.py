@@ -1,0 +1,184 @@
+"""Converter runs for the command benches: decks, parallel ngspice jobs and code reading."""
+
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tools import waveform  # noqa: E402
+
+PERIOD = 100e-9
+TRACK = 30e-9
+EDGE = 200e-12
+RAMP = 10e-9
+FIRST_RISE = 20e-9
+LSB = 2.0 / 1024
+OUTPUTS = [f"d{bit}" for bit in range(9, -1, -1)]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    vref: float
+    temp: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            return cls(
+                name=os.environ["SIGNOFF_CORNER"],
+                vdd=float(os.environ["SIGNOFF_VDD"]),
+                vref=float(os.environ["SIGNOFF_VREF"]),
+                temp=float(os.environ["SIGNOFF_TEMP"]),
+                header=Path(os.environ["SIGNOFF_HEADER"]),
+                netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+                folder=Path(os.environ["SIGNOFF_DIR"]),
+            )
+        except KeyError as missing:
+            raise BenchError(f"{missing} is not set: run this bench through signoff") from None
+
+
+def rise_time(period):
+    return FIRST_RISE + period * PERIOD
+
+
+def sample_time(period):
+    """The sampling edge of a period: CLK falling through VDD/2."""
+    return rise_time(period) + EDGE + TRACK + EDGE / 2
+
+
+def levels_pwl(levels, sign):
+    """One side of the differential input, a level for each period, changed early in each track phase."""
+    points = [(0.0, 0.0), (RAMP, 0.5 + sign * levels[0] / 2)]
+    for period, level in enumerate(levels):
+        if period:
+            start = rise_time(period) + 1e-9
+            points.append((start, 0.5 + sign * levels[period - 1] / 2))
+            points.append((start + 1e-9, 0.5 + sign * level / 2))
+    return " ".join(f"{t:.6g} {v:.9g}" for t, v in points)
+
+
+def converter_deck(corner, levels, output, title, stop=None, extra_save=(), clock_high=TRACK):
+    """A deck converting one differential level per period; levels[0] is discarded by the callers."""
+    stop = stop if stop is not None else rise_time(len(levels)) + 1e-9
+    saves = ["v(clk)", "v(done)"] + [f"v({name})" for name in OUTPUTS]
+    saves += ["i(vvdd)", "i(vvref)"] + list(extra_save)
+    lines = [
+        title,
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+    ]
+    lines += [
+        f".include {ROOT / 'spice' / 'quantizer.spice'}",
+        f".include {ROOT / 'spice' / 'foysar.spice'}",
+        "",
+        "* supplies ramp up while CLK is low, so the boost capacitors charge",
+        f"vvdd vdd 0 pwl(0 0 {RAMP:.6g} {corner.vdd})",
+        f"vvref vref_source 0 pwl(0 0 {RAMP:.6g} {corner.vref})",
+        "rref vref_source vref 50",
+        "",
+        f"vclk clk_source 0 pulse(0 {corner.vdd} {FIRST_RISE:.6g} {EDGE:.6g} {EDGE:.6g} {clock_high:.6g} {PERIOD:.6g})",
+        "rclk clk_source clk 50",
+        f"vinp inp_source 0 pwl({levels_pwl(levels, +1)})",
+        "rinp inp_source inp 100",
+        f"vinn inn_source 0 pwl({levels_pwl(levels, -1)})",
+        "rinn inn_source inn 100",
+        "",
+        "xadc inp inn clk vref " + " ".join(OUTPUTS) + " done vdd 0 foysar",
+    ]
+    lines += [f"cload_{name} {name} 0 20f" for name in OUTPUTS + ["done"]]
+    lines += [
+        "",
+        ".option method=gear reltol=1e-4",
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(saves),
+        f"tran 20p {stop:.6g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        f"wrdata {output} " + " ".join(saves),
+        "rusage totiter traniter tranpoints totcputime",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def run_decks(decks, workers):
+    """Runs each (path, text) deck in its own ngspice process, at most `workers` at once."""
+
+    def one(item):
+        path, text = item
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        log = path.with_suffix(".log")
+        with open(log, "w") as handle:
+            result = subprocess.run(
+                ["ngspice", "-b", str(path)],
+                cwd=ROOT,
+                stdout=handle,
+                stderr=subprocess.STDOUT,
+                env=dict(os.environ, OMP_NUM_THREADS="1"),
+            )
+        text = log.read_text(errors="replace")
+        if result.returncode != 0 or "simulation interrupted" in text or "\nError" in text:
+            raise BenchError(f"ngspice failed on {path}, see {log}")
+        return log
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(one, decks))
+
+
+def run_statistics(log):
+    """Time points and CPU seconds of a run, from ngspice's rusage lines."""
+    points = cpu = None
+    for line in Path(log).read_text(errors="replace").splitlines():
+        words = line.replace("=", " ").split()
+        if len(words) >= 2 and words[0] == "tranpoints":
+            points = int(float(words[1]))
+        if len(words) >= 2 and words[0] == "totcputime":
+            cpu = float(words[1])
+    if points is None or cpu is None:
+        raise BenchError(f"{log}: no rusage figures")
+    return points, cpu
+
+
+def read_codes(waves, periods, vdd):
+    """Code and decision time of each period; an abandoned conversion reads as the pins show it."""
+    time = waves.time
+    done = waves["v(done)"]
+    results = []
+    for period in periods:
+        start = sample_time(period)
+        stop = rise_time(period + 1)
+        edges = waveform.crossings(time, done, vdd / 2, "rise", start, stop)
+        finished = len(edges) > 0
+        when = edges[0] + 1e-9 if finished else stop - 0.3e-9
+        code = 0
+        for name in OUTPUTS:
+            code = 2 * code + (waveform.value_at(time, waves[f"v({name})"], when) > vdd / 2)
+        results.append((code, (edges[0] - start) if finished else None))
+    return results
+
+
+def supply_power(waves, corner, first_period, last_period):
+    """Average power from VDD and VREF over whole periods, the reference counted at its source."""
+    start, stop = rise_time(first_period), rise_time(last_period + 1)
+    vdd_current = -waveform.mean_over(waves.time, waves["i(vvdd)"], start, stop)
+    vref_current = -waveform.mean_over(waves.time, waves["i(vvref)"], start, stop)
+    return corner.vdd * vdd_current + corner.vref * vref_current

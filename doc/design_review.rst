@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only the specification
+and the plan, and a second set of cases was raised later from a reading of both. Each fault was
+worked as a concrete case. The table keeps the failing case, its severity, the fix, and the bench
+or run that covers it. A case marked open has a row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 30 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - A threshold error was priced as the cube of the offset. An input within δ of a threshold
+       lands a whole code away, so each threshold costs δ²/1024 LSB² and ten latches about
+       0.67 σ². A 2 LSB spread then gives about 57 dB.
+     - serious
+     - SNDR budget recomputed, threshold σ held to 0.15 LSB at the fast corner, worst sample
+       counted.
+     - ``mismatch`` bench, rows threshold_spread and sndr
+   * - DR2
+     - A gain of 8 at trigger cannot be had at the fast corner with 0.02 V input common mode,
+       where the pair leaves saturation near 0.35 V. A switched tail gives about 3, and a small
+       NMOS latch pair then gives 2.9 LSB of spread in the worst of 20 samples.
+     - serious
+     - metered tail, latch trigger below the saturation edge, about 10 µm² per latch input device
+     - ``preamp_gain`` bench (gain at trigger of latches 1 and 10, every corner), ``mismatch``
+   * - DR3
+     - At the fast corner and 125 C an off sampling switch leaks 0.2 to 1 µA into a plate near
+       0.02 V, 0.6 to 3 LSB over a conversion, and no row would see it.
+     - serious
+     - an equal dummy off-switch from the other input on each plate; droop measured and given to
+       the model
+     - ``boost_hold`` bench (droop at fast), ``staircase`` at fast
+   * - DR4
+     - The CI budget assumed too few time points per decision.
+     - serious
+     - CPU table rebuilt from measured time points, staircase in eight parallel decks, threshold
+       search in shared sequences
+     - CPU table in the README
+   * - DR5
+     - A nominal model run reads 1.5 to 3 dB high, so the sndr row could pass with no mismatch.
+     - serious
+     - sndr taken in the mismatch bench, every parameter from the same sample
+     - row sndr
+   * - DR6
+     - With 4 fF units the top-plate parasitic reached 30 units and the full scale ±0.943 V, inside
+       the staircase's ±0.95 V.
+     - minor, fails a row
+     - 8 fF unit, Cp budgeted with the integrating pair
+     - ``staircase`` at fast (cap_bcs)
+   * - DR7
+     - The timing budget missed the 40 ns stretch and had no 125 C column.
+     - minor
+     - budget at both temperatures, designed for 45 ns
+     - row conversion_time
+   * - DR8
+     - Latches 4 and 5 were searched at the wrong common mode.
+     - minor
+     - latches 1 to 5 each at their own common mode, from the measured Cp
+     - ``mismatch`` bench
+   * - DR9
+     - A CLK held high at 125 C lets the boost node leak until the switch opens by itself.
+     - minor
+     - the datasheet gives the longest CLK-high and the shortest CLK-low time
+     - ``boost_hold`` bench at fast
+   * - DR10
+     - DONE and D[0] came from latch 10 through separate gates, so a code read at DONE could catch
+       D[0] mid-swing.
+     - minor
+     - DONE taken from the buffered D[0] through one more gate, codes read 1 ns after DONE
+     - ``staircase`` at fast_cold
+   * - DR11
+     - Converting ±0.25 LSB from the MSB threshold misses the slowest input, which is the
+       threshold itself.
+     - minor
+     - bisect to 0.01 LSB, convert there and at ±0.25 LSB, report the slowest
+     - ``conversion`` bench
+   * - DR12
+     - At RELTOL 1e-3 numerical error could pass for distortion in a 66 dB SFDR bench.
+     - minor
+     - RELTOL 1e-5, and the spur must fall about 12 dB at half amplitude
+     - ``sample_hold`` bench
+   * - DR13
+     - The PMOS input pair inverts, so a latch output driving the same-named array would widen
+       the difference and stick the codes near midscale.
+     - minor
+     - the quantizer's port table states which latch output drives the P array and D
+     - ``staircase`` rows
+   * - DR14
+     - With a held input every earlier latch decides alike, so a threshold bench cannot see a
+       preamplifier load that depends on decisions already taken.
+     - minor
+     - every latch loads both preamplifier outputs equally in any state
+     - ``latch_load`` bench
