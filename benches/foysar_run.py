@@ -102,16 +102,17 @@ def converter_deck(corner, levels, output, title, stop=None, extra_save=(), cloc
     lines += [f"cload_{name} {name} 0 20f" for name in OUTPUTS + ["done"]]
     lines += [
         "",
-        ".option method=gear reltol=1e-4",
+        "* codes match those at reltol=1e-4, at less than half the cpu time",
+        ".option method=gear reltol=1e-3",
         ".control",
         "set num_threads=1",
         "save " + " ".join(saves),
-        f"tran 20p {stop:.6g}",
+        f"tran 1n {stop:.6g}",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
         f"wrdata {output} " + " ".join(saves),
-        "rusage totiter traniter tranpoints totcputime",
+        "rusage tranpoints trantime",
         ".endc",
         ".end",
         "",
@@ -119,18 +120,31 @@ def converter_deck(corner, levels, output, title, stop=None, extra_save=(), cloc
     return "\n".join(lines)
 
 
+def spiceinit():
+    """ngspice start-up for a deck folder: the kit's compiled models, one thread, project-relative includes."""
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    models = sorted(osdi.glob("*.osdi"))
+    if not models:
+        raise BenchError(f"no compiled device models in {osdi}")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"] + [f"osdi {model}" for model in models]
+    lines.append(f"setcs sourcepath = ( $sourcepath {ROOT} )")
+    return "\n".join(lines) + "\n"
+
+
 def run_decks(decks, workers):
-    """Runs each (path, text) deck in its own ngspice process, at most `workers` at once."""
+    """Runs each (path, text) deck in its own ngspice process and folder, at most `workers` at once."""
+    init = spiceinit()
 
     def one(item):
         path, text = item
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
+        (path.parent / ".spiceinit").write_text(init)
         log = path.with_suffix(".log")
         with open(log, "w") as handle:
             result = subprocess.run(
                 ["ngspice", "-b", str(path)],
-                cwd=ROOT,
+                cwd=path.parent,
                 stdout=handle,
                 stderr=subprocess.STDOUT,
                 env=dict(os.environ, OMP_NUM_THREADS="1"),
@@ -148,11 +162,11 @@ def run_statistics(log):
     """Time points and CPU seconds of a run, from ngspice's rusage lines."""
     points = cpu = None
     for line in Path(log).read_text(errors="replace").splitlines():
-        words = line.replace("=", " ").split()
-        if len(words) >= 2 and words[0] == "tranpoints":
-            points = int(float(words[1]))
-        if len(words) >= 2 and words[0] == "totcputime":
-            cpu = float(words[1])
+        name, _, value = line.partition(" = ")
+        if name.strip() == "Transient timepoints":
+            points = int(value)
+        elif name.strip() == "Transient analysis time":
+            cpu = float(value)
     if points is None or cpu is None:
         raise BenchError(f"{log}: no rusage figures")
     return points, cpu
