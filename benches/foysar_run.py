@@ -19,6 +19,8 @@ RAMP = 10e-9
 FIRST_RISE = 20e-9
 LSB = 2.0 / 1024
 OUTPUTS = [f"d{bit}" for bit in range(9, -1, -1)]
+LOOSE = ".option method=gear reltol=1e-3"
+TIGHT = ".option method=gear reltol=1e-4"
 
 
 class BenchError(RuntimeError):
@@ -85,9 +87,9 @@ def converter_deck(corner, levels, output, title, stop=None, extra_save=(), cloc
         f".include {ROOT / 'spice' / 'quantizer.spice'}",
         f".include {ROOT / 'spice' / 'foysar.spice'}",
         "",
-        "* supplies ramp up while CLK is low, so the boost capacitors charge",
+        "* supplies ramp up while CLK is low, so the boost capacitors charge; vref follows vdd",
         f"vvdd vdd 0 pwl(0 0 {RAMP:.6g} {corner.vdd})",
-        f"vvref vref_source 0 pwl(0 0 {RAMP:.6g} {corner.vref})",
+        f"vvref vref_source 0 pwl(0 0 {RAMP:.6g} 0 {1.5 * RAMP:.6g} {corner.vref})",
         "rref vref_source vref 50",
         "",
         f"vclk clk_source 0 pulse(0 {corner.vdd} {FIRST_RISE:.6g} {EDGE:.6g} {EDGE:.6g} {clock_high:.6g} {PERIOD:.6g})",
@@ -103,7 +105,7 @@ def converter_deck(corner, levels, output, title, stop=None, extra_save=(), cloc
     lines += [
         "",
         "* codes match those at reltol=1e-4, at less than half the cpu time",
-        ".option method=gear reltol=1e-3",
+        LOOSE,
         ".control",
         "set num_threads=1",
         "save " + " ".join(saves),
@@ -150,6 +152,9 @@ def run_decks(decks, workers):
                 env=dict(os.environ, OMP_NUM_THREADS="1"),
             )
         text = log.read_text(errors="replace")
+        if "Timestep too small" in text and TIGHT not in path.read_text():
+            # the gear integrator sometimes stalls at reltol 1e-3; the run is repeated once at 1e-4
+            return one((path, path.read_text().replace(LOOSE, TIGHT)))
         if result.returncode != 0 or "simulation interrupted" in text or "\nError" in text:
             raise BenchError(f"ngspice failed on {path}, see {log}")
         return log
