@@ -73,8 +73,11 @@ def levels_pwl(levels, sign):
     return " ".join(f"{t:.6g} {v:.9g}" for t, v in points)
 
 
-def converter_deck(corner, levels, output, title, stop=None, extra_save=(), clock_high=TRACK):
-    """A deck converting one differential level per period; levels[0] is discarded by the callers."""
+def converter_deck(corner, levels, output, title, stop=None, extra_save=(), clock_high=TRACK, top="foysar", extra=""):
+    """A deck converting one differential level per period; levels[0] is discarded by the callers.
+
+    top names the converter subckt and extra adds netlist text, for benches that probe a variant.
+    """
     stop = stop if stop is not None else rise_time(len(levels)) + 1e-9
     saves = ["v(clk)", "v(done)"] + [f"v({name})" for name in OUTPUTS]
     saves += ["i(vvdd)", "i(vvref)"] + list(extra_save)
@@ -86,6 +89,7 @@ def converter_deck(corner, levels, output, title, stop=None, extra_save=(), cloc
     lines += [
         f".include {ROOT / 'spice' / 'quantizer.spice'}",
         f".include {ROOT / 'spice' / 'foysar.spice'}",
+        extra,
         "",
         "* supplies ramp up while CLK is low, so the boost capacitors charge; vref follows vdd",
         f"vvdd vdd 0 pwl(0 0 {RAMP:.6g} {corner.vdd})",
@@ -99,7 +103,7 @@ def converter_deck(corner, levels, output, title, stop=None, extra_save=(), cloc
         f"vinn inn_source 0 pwl({levels_pwl(levels, -1)})",
         "rinn inn_source inn 100",
         "",
-        "xadc inp inn clk vref " + " ".join(OUTPUTS) + " done vdd 0 foysar",
+        "xadc inp inn clk vref " + " ".join(OUTPUTS) + f" done vdd 0 {top}",
     ]
     lines += [f"cload_{name} {name} 0 20f" for name in OUTPUTS + ["done"]]
     lines += [

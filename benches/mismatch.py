@@ -116,8 +116,8 @@ def imbalance_probe(waves, latch, vdd):
     return enabled, waveform.value_at(waves.time, difference, enabled), imbalance
 
 
-def latch_threshold(above, below, latch, vdd):
-    """Zero of the early regeneration imbalance, interpolated between the two probe inputs (volts)."""
+def latch_line(above, below, latch, vdd):
+    """Two (top-plate difference, early imbalance) points, read at the same time after enable."""
     probes = [imbalance_probe(waves, latch, vdd) for waves in (above, below)]
 
     # the earliest time after enable at which either imbalance reaches the probe level
@@ -134,21 +134,39 @@ def latch_threshold(above, below, latch, vdd):
     points = []
     for waves, (enabled, difference, imbalance) in zip((above, below), probes):
         points += [difference, waveform.value_at(waves.time, imbalance, enabled + delay)]
-    return search.zero_crossing(*points)
+    return points
+
+
+def probe_pair(corner, center_lsb, name):
+    decks = []
+    for side, value in (("above", center_lsb + PROBE_INPUT_LSB), ("below", center_lsb - PROBE_INPUT_LSB)):
+        path = corner.folder / name / side / "probe.sp"
+        decks.append((path, probe_deck(corner, value, path.with_name("waves.txt"))))
+    logs = run.run_decks(decks, len(decks))
+    waves = [waveform.read(path.with_name("waves.txt")) for path, _ in decks]
+    return [latch_line(*waves, latch, corner.vdd) for latch in range(1, LATCHES + 1)], logs
+
+
+def bracketed(points):
+    return points[1] * points[3] <= 0
 
 
 def main():
     corner = run.Corner.from_environment()
-    decks = []
-    for name, value in (("above", PROBE_INPUT_LSB), ("below", -PROBE_INPUT_LSB)):
-        path = corner.folder / name / "probe.sp"
-        decks.append((path, probe_deck(corner, value, path.with_name("waves.txt"))))
-    logs = run.run_decks(decks, len(decks))
-    above, below = (waveform.read(path.with_name("waves.txt")) for path, _ in decks)
+    lines, logs = probe_pair(corner, 0.0, "first")
+
+    # the shared preamplifier offset can carry every threshold past the probes; probe again around them
+    if not all(bracketed(points) for points in lines):
+        guesses = sorted(search.zero_crossing(*points, extrapolate=True) / run.LSB for points in lines)
+        center = guesses[len(guesses) // 2]
+        print(f"second probe pair around {center:+.3f} lsb")
+        again, more = probe_pair(corner, center, "second")
+        logs += more
+        lines = [first if bracketed(first) else second for first, second in zip(lines, again)]
 
     thresholds = []
-    for latch in range(1, LATCHES + 1):
-        threshold = latch_threshold(above, below, latch, corner.vdd) / run.LSB
+    for latch, points in enumerate(lines, 1):
+        threshold = search.zero_crossing(*points) / run.LSB
         thresholds.append(threshold)
         print(f"threshold_latch{latch}_lsb = {threshold:.4f}")
     print(f"spread_lsb = {max(thresholds) - min(thresholds):.4f}")

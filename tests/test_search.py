@@ -122,3 +122,10 @@ def test_parallel_garbled_decision_fails():
 def test_parallel_too_few_rounds_fail():
     with pytest.raises(search.SearchError):
         search.parallel_bisect(Batches(lambda x: int(x > 0.1)), -16.0, 16.0, 0.01, points=7, max_rounds=2)
+
+
+def test_zero_crossing_extrapolates_only_when_asked():
+    with pytest.raises(search.SearchError):
+        search.zero_crossing(0.0, 1.0, 1.0, 2.0)
+    assert search.zero_crossing(0.0, 1.0, 1.0, 2.0, extrapolate=True) == pytest.approx(-1.0, abs=1e-12)
+    assert search.zero_crossing(1.0, 2.0, 0.0, 1.0, extrapolate=True) == pytest.approx(-1.0, abs=1e-12)

@@ -65,15 +65,18 @@ def bisect(func, low, high, resolution, max_steps):
     return 0.5 * (low + high)
 
 
-def zero_crossing(x1, y1, x2, y2):
-    """Input at which a signed measurement crosses zero, linear between two points."""
+def zero_crossing(x1, y1, x2, y2, extrapolate=False):
+    """Input at which a signed measurement crosses zero, on the line through two points.
+
+    Unless extrapolate is set, the two measurements must have opposite signs.
+    """
     x1, y1 = _number(x1, "x1"), _number(y1, "y1")
     x2, y2 = _number(x2, "x2"), _number(y2, "y2")
     if x1 == x2:
         raise SearchError("both measurements are at the same input")
     if y1 == y2:
         raise SearchError("both measurements are equal, so there is no slope")
-    if y1 * y2 > 0:
+    if y1 * y2 > 0 and not extrapolate:
         raise SearchError(f"measurements {y1:g} and {y2:g} have the same sign, the crossing is not between them")
     return x1 - y1 * (x2 - x1) / (y2 - y1)
 
