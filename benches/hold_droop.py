@@ -61,7 +61,7 @@ def main():
         path = corner.folder / name / "droop.sp"
         text = run.converter_deck(
             corner, [offset * run.LSB], path.with_name("waves.txt"), f"hold droop, inp {name} inn",
-            extra_save=("xadc.vleakp#branch", "xadc.vleakn#branch"), top="foysar_probe", extra=extra,
+            extra_save=("v.xadc.vleakp#branch", "v.xadc.vleakn#branch"), top="foysar_probe", extra=extra,
         )
         decks.append((path, text))
     run.run_decks(decks, len(decks))
@@ -81,7 +81,7 @@ def main():
             raise BenchError(f"the conversion with inp {name} inn did not finish")
         start = run.sample_time(0) + 1e-9
         stop = run.sample_time(0) + decided
-        leak = waves["xadc.vleakp#branch"] - waves["xadc.vleakn#branch"]
+        leak = waves["v.xadc.vleakp#branch"] - waves["v.xadc.vleakn#branch"]
         charge = waveform.mean_over(waves.time, leak, start, stop) * (stop - start)
         droop = charge / step_charge
         print(f"droop_{name}_lsb = {droop:.4f}")

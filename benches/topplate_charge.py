@@ -24,7 +24,7 @@ AMPLITUDE = 0.944
 
 def sweep_deck(corner, output):
     end = SWEEP_START + SWEEP
-    saves = ["v(xadc.topp)", "v(xadc.topn)", "xadc.vleakp#branch", "xadc.vleakn#branch"]
+    saves = ["v(xadc.topp)", "v(xadc.topn)", "v.xadc.vleakp#branch", "v.xadc.vleakn#branch"]
     return "\n".join([
         "top-plate charge while tracking",
         f".include {corner.header}",
@@ -67,7 +67,7 @@ def main():
     time = waves.time[sweeping]
     sides = {}
     for side in "pn":
-        current = waves[f"xadc.vleak{side}#branch"][sweeping]
+        current = waves[f"v.xadc.vleak{side}#branch"][sweeping]
         plate = waves[f"v(xadc.top{side})"][sweeping]
         stored = np.concatenate(([0.0], np.cumsum((current[1:] + current[:-1]) * np.diff(time) / 2)))
         sides[side] = charge.odd_coefficients(plate, stored, 0.5, AMPLITUDE / 2)
