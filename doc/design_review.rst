@@ -98,3 +98,26 @@ or run that covers it. A case marked open has a row in ``signoff/pending``.
      - minor
      - every latch loads both preamplifier outputs equally in any state
      - ``latch_load`` bench
+   * - DR15
+     - Second reading. At the fast corner and 125 C, with both inputs near 0.5 V, the plate that
+       falls at the first step sits near 0.02 V while its main switch and its dummy both see
+       about 0.5 V across them. Both leak into it, so before the plates converge the dummy doubles
+       the droop instead of cancelling it, and the sign follows the first decision. A droop read
+       in sample_hold, where the DAC never steps, misses it.
+     - serious
+     - still open. The droop is now measured through zero-volt probes in whole fast-corner
+       conversions for both first decisions. It is 0.80 LSB against the plan's 0.1 LSB hold
+       budget, so the switches need a lower off leakage (a stacked or gate-underdriven off
+       switch), and the model must take a droop that follows the first decision.
+     - ``hold_droop`` bench at fast (row hold_droop, pending)
+   * - DR16
+     - Second reading. With top-plate sampling the code follows the charge on Cp at the sampled
+       voltage, and most of Cp was planned as PMOS gate, whose capacitance moves with voltage. A
+       150/90 fF step would give a third harmonic near -60 dBc, which neither sfdr nor a model
+       with a constant Cp would see.
+     - serious as planned
+     - the case does not hold for the built preamplifier, whose input pair adds about 50 fF to
+       each plate. The charge of each plate against its voltage while tracking, with the real
+       switches, DAC and preamplifier, gives an HD3 of -107.6 dBc at typical. The model, not
+       built yet, must still take this curve rather than a constant Cp.
+     - ``topplate_charge`` bench (row topplate_hd3, typical, slow and fast)

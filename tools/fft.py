@@ -12,16 +12,19 @@ class SpectrumError(ValueError):
 
 
 def load_samples(path):
+    """Samples one to a line, each optionally after an index or time column."""
     try:
         with open(path) as handle:
-            text = handle.read()
+            rows = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise SpectrumError(f"{path}: {error.strerror}") from error
-    words = text.replace('"', " ").split()
-    if not words:
+    if not rows:
         raise SpectrumError(f"{path}: no samples")
+    width = len(rows[0])
+    if width not in (1, 2) or any(len(row) != width for row in rows):
+        raise SpectrumError(f"{path}: rows must all hold one value or an index and a value")
     try:
-        samples = np.array([float(word) for word in words])
+        samples = np.array([float(row[-1]) for row in rows])
     except ValueError as error:
         raise SpectrumError(f"{path}: {error}") from error
     if not np.all(np.isfinite(samples)):

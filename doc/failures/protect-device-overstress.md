@@ -1,0 +1,22 @@
+# Protection device overstressed at turn-off
+
+boost_hold checks the largest voltage across any two terminals of every device. With MPROTECT and MPULLDOWN both
+4 um wide it gave 1.74 V at the fast corner (VDD 1.32 V) with a 1.0 V input, across MPROTECT from drain to source
+for about 30 ps at each sampling edge. When PHB rises, MPULLDOWN pulls STACK to VSS faster than MPROTECT can
+discharge the gate, which is still at VDD + VIN. The same run showed about 1.5 V for a shorter time on MPASSHOLD
+(gate high while the bottom plate falls), and on MINPUTP and MPASSOFF when the bottom plate of the switch with a
+0 V input was pushed to -0.2 V as the gate started to charge.
+
+Fix: MPROTECT widened to 8 um, so STACK stays near VDD - Vt while the gate falls, and the input transmission gate
+NMOS widened to 2 um, so it holds the bottom plate when the gate charges. The worst case became 1.61 V, still on
+MPROTECT, for about 30 ps. Every other pair stays within about 0.2 V of VDD. MPROTECT cannot go lower while it
+conducts, because its source cannot rise above VDD - Vt, so its drain-source voltage is VIN + Vt at the start of
+turn-off.
+
+Two further changes removed every other excursion but were not kept. A reset of the bottom plate delayed by two
+local inverters, with a 12 um MPROTECT, gave 1.54 V but cost 5 dB of SFDR at fast, 125 C
+(held value read at 3 ns). A PMOS from the boosted
+plate to PASS, gated by the switch gate, latched the gate at 1.14 V instead of 2.2 V in track when it was 0.5 um
+wide at minimum length.
+
+Runs: stress part of boost_hold and the 32-sample sample_hold deck, fast at 125 C, schematic.
