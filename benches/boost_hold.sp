@@ -72,7 +72,7 @@ if end_n lt end_p
   let track_end = end_n
 end
 let track_max = (track_end - 100.1e-9) * 1e6
-if track_end gt 1
+if track_end gt 0.5
   let track_max = 40
   echo "boost_hold: boost held for the whole 40 us"
 end

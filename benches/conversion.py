@@ -53,14 +53,15 @@ def main():
     for (path, _), value, log in zip(decks, inputs, logs):
         waves = waveform.read(path.with_name("waves.txt"))
         (code, decided), = run.read_codes(waves, [0], corner.vdd)
-        points, cpu = run.run_statistics(log)
+        points, elapsed = run.run_statistics(log)
         shown = f"{decided * 1e9:.3f} ns" if decided is not None else "not finished"
-        print(f"input {value:+.3f} lsb: code {code}, {shown}, {points} time points, {cpu:.1f} s")
+        print(f"input {value:+.3f} lsb: code {code}, {shown}, {points} time points, {elapsed:.1f} s elapsed")
         if decided is None:
             # unfinished when CLK rose: the time is at least the whole conversion window
             decided = run.rise_time(1) - run.sample_time(0)
         slowest = max(slowest, decided)
     print(f"time_ns = {slowest * 1e9:.3f}")
+    print(f"cpu_min = {run.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 """Converter runs for the command benches: decks, parallel ngspice jobs and code reading."""
 
 import os
+import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -167,8 +168,14 @@ def run_decks(decks, workers):
         return list(pool.map(one, decks))
 
 
+def cpu_minutes():
+    """CPU time of every ngspice process this bench has run and waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
 def run_statistics(log):
-    """Time points and CPU seconds of a run, from ngspice's rusage lines."""
+    """Time points and analysis seconds (elapsed, so shared cores stretch it) of a run, from ngspice's rusage lines."""
     points = cpu = None
     for line in Path(log).read_text(errors="replace").splitlines():
         name, _, value = line.partition(" = ")

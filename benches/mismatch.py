@@ -142,9 +142,9 @@ def probe_pair(corner, center_lsb, name):
     for side, value in (("above", center_lsb + PROBE_INPUT_LSB), ("below", center_lsb - PROBE_INPUT_LSB)):
         path = corner.folder / name / side / "probe.sp"
         decks.append((path, probe_deck(corner, value, path.with_name("waves.txt"))))
-    logs = run.run_decks(decks, len(decks))
+    run.run_decks(decks, len(decks))
     waves = [waveform.read(path.with_name("waves.txt")) for path, _ in decks]
-    return [latch_line(*waves, latch, corner.vdd) for latch in range(1, LATCHES + 1)], logs
+    return [latch_line(*waves, latch, corner.vdd) for latch in range(1, LATCHES + 1)]
 
 
 def bracketed(points):
@@ -153,15 +153,14 @@ def bracketed(points):
 
 def main():
     corner = run.Corner.from_environment()
-    lines, logs = probe_pair(corner, 0.0, "first")
+    lines = probe_pair(corner, 0.0, "first")
 
     # the shared preamplifier offset can carry every threshold past the probes; probe again around them
     if not all(bracketed(points) for points in lines):
         guesses = sorted(search.zero_crossing(*points, extrapolate=True) / run.LSB for points in lines)
         center = guesses[len(guesses) // 2]
         print(f"second probe pair around {center:+.3f} lsb")
-        again, more = probe_pair(corner, center, "second")
-        logs += more
+        again = probe_pair(corner, center, "second")
         lines = [first if bracketed(first) else second for first, second in zip(lines, again)]
 
     thresholds = []
@@ -170,8 +169,7 @@ def main():
         thresholds.append(threshold)
         print(f"threshold_latch{latch}_lsb = {threshold:.4f}")
     print(f"spread_lsb = {max(thresholds) - min(thresholds):.4f}")
-    cpu = sum(run.run_statistics(log)[1] for log in logs)
-    print(f"cpu_min = {cpu / 60:.2f}")
+    print(f"cpu_min = {run.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

@@ -27,7 +27,7 @@ def main():
     logs = run.run_decks(decks, DECKS)
 
     codes = [None] * LEVELS
-    times, powers, points, cpu = [], [], 0, 0.0
+    times, powers, points = [], [], 0
     for deck, (path, _) in enumerate(decks):
         waves = waveform.read(path.with_name("waves.txt"))
         periods = range(1, len(levels[deck::DECKS]) + 1)
@@ -35,9 +35,7 @@ def main():
             codes[index] = code
             times.append(decided)
         powers.append(run.supply_power(waves, corner, periods[0], periods[-1]))
-        deck_points, deck_cpu = run.run_statistics(logs[deck])
-        points += deck_points
-        cpu += deck_cpu
+        points += run.run_statistics(logs[deck])[0]
 
     print("level  input_v  code")
     for index, (level, code) in enumerate(zip(levels, codes)):
@@ -52,7 +50,7 @@ def main():
     if finished:
         print(f"slowest_ns = {max(finished) * 1e9:.3f}")
     print(f"time_points_per_conversion = {points / (LEVELS + DECKS):.0f}")
-    print(f"cpu_min = {cpu / 60:.2f}")
+    print(f"cpu_min = {run.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":
