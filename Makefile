@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 STAIRCASE_LOG := build/signoff/foysar.sim.staircase_schematic/spec/staircase_schematic/typical/command.log
 
-.PHONY: all setup netlists test signoff check staircase clean
+.PHONY: all setup netlists test signoff check staircase plots clean
 
 all: netlists
 
@@ -43,3 +43,7 @@ staircase: setup netlists
 
 clean:
 	rm -rf build
+
+# doc/staircase_typical.png is made here from the last typical staircase run
+plots:
+	python3 tools/plot_staircase.py $(STAIRCASE_LOG) doc/staircase_typical.png --title "staircase, typical, schematic"

@@ -6,6 +6,14 @@ and the plan, and a second set of cases was raised later from a reading of both.
 worked as a concrete case. The table keeps the failing case, its severity, the fix, and the bench
 or run that covers it. A case marked open has a row in ``signoff/pending``.
 
+Two departures from the reviewed plan came from simulation rather than review, and each has a note
+in ``doc/failures``. The plain integrating preamplifier reached a gain of only 4.1 to 4.9 at the
+fast corner with 0.02 V input common mode, so a cross-coupled NMOS pair was added on its outputs
+and the latch input devices shrank to 2 µm². This change has had no review of its own and stands
+in the pending list. The MSB bottom plate settles in 1.0 to 1.36 ns, not 0.6 ns, because the 50 Ω
+reference source must recharge the array after each step, so the ready delay covers less than
+twice the settling time.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 40 9 30 15

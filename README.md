@@ -61,7 +61,10 @@ Two commands do all the set-up on a fresh machine:
 | `make staircase` | netlists the schematics, runs the 64-level staircase at the typical corner and prints its codes |
 | `make check` | netlists, runs the measurement tests (`pytest`), then `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` calls `make check`.
+`.ci/run` installs what the project uses and calls `make check`. The netlists under
+`build/netlist` are made from the schematics by xschem and are never committed. `make plots`
+redraws `doc/staircase_typical.png` from the last typical staircase run with
+`tools/plot_staircase.py`, which needs matplotlib.
 
 | folder | contents |
 |---|---|

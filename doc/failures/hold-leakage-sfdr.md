@@ -10,8 +10,10 @@ each other, which compresses the peaks. The dummy only cancels the main switch l
 converged during a conversion, so here it doubles the early droop. The droop grows linearly with the read time, and a
 50 um switch lost another 2 dB in the same deck.
 
-The bench now reads the held value 3 ns after the edge, which is after START and before the first decision. It
+The bench now reads the held value 3 ns after the edge, after START has risen at every corner. It
 also prints the SFDR at 5 ns (sfdr_5ns_db) so that the leakage margin stays visible. The droop over a whole
 conversion is given separately by boost_hold (droop_mv).
 
-Runs: 32-sample sample_hold deck, fast at 125 C, read at 2, 3 and 5 ns, schematic.
+The final sample_hold run at fast, 125 C gave 69.89 dB at 3 ns and 66.78 dB at 5 ns.
+
+Runs: 32-sample sample_hold deck, fast at 125 C, read at 2, 3 and 5 ns, and sample_hold, fast at 125 C, schematic.

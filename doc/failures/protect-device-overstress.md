@@ -8,15 +8,17 @@ discharge the gate, which is still at VDD + VIN. The same run showed about 1.5 V
 0 V input was pushed to -0.2 V as the gate started to charge.
 
 Fix: MPROTECT widened to 8 um, so STACK stays near VDD - Vt while the gate falls, and the input transmission gate
-NMOS widened to 2 um, so it holds the bottom plate when the gate charges. The worst case became 1.61 V, still on
-MPROTECT, for about 30 ps. Every other pair stays within about 0.2 V of VDD. MPROTECT cannot go lower while it
-conducts, because its source cannot rise above VDD - Vt, so its drain-source voltage is VIN + Vt at the start of
-turn-off.
+NMOS widened to 2 um, so it holds the bottom plate when the gate charges. The worst case became 1.61 V, still across
+MPROTECT, for 34 ps at each sampling edge. The next pairs are MPASSHOLD gate to source (1.49 V), MINPUTP gate to
+drain and MPASSOFF drain to source on the switch with a 0 V input (1.45 and 1.44 V), and the rest stay below 1.4 V.
+MPROTECT cannot go lower in this circuit while it conducts, because its source cannot rise above VDD - Vt, so its
+drain-source voltage is about VIN + Vt at the start of turn-off. The switch_stress row (1.32 V at the fast corner)
+is therefore missed. boost_hold at the slow corner and 125 C gave 1.56 V against a 1.08 V supply.
 
 Two further changes removed every other excursion but were not kept. A reset of the bottom plate delayed by two
-local inverters, with a 12 um MPROTECT, gave 1.54 V but cost 5 dB of SFDR at fast, 125 C
-(held value read at 3 ns). A PMOS from the boosted
-plate to PASS, gated by the switch gate, latched the gate at 1.14 V instead of 2.2 V in track when it was 0.5 um
-wide at minimum length.
+local inverters, with a 12 um MPROTECT, gave 1.54 V but cost 5 dB of SFDR at fast, 125 C (held value read at 3 ns).
+A PMOS from the boosted plate to PASS, gated by the switch gate, latched the gate at 1.14 V instead of 2.2 V in
+track when it was 0.5 um wide at minimum length.
 
-Runs: stress part of boost_hold and the 32-sample sample_hold deck, fast at 125 C, schematic.
+Runs: stress part of boost_hold and the 32-sample sample_hold deck, fast at 125 C, and boost_hold, slow at 125 C,
+schematic.
