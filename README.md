@@ -29,7 +29,42 @@ synthesised logic anywhere in the macro.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (leaf cells as xschem netlists with estimated wire
+loads); nothing is drawn or extracted yet and the model is not built. Each names the `signoff sim`
+run that made it on 2026-12-19; `make check` reruns all of them. The full table of the last
+`signoff run` is `build/signoff/foysar/spec/table.md`.
+
+| row | limit | figure | where | run | status |
+|---|---|---|---|---|---|
+| staircase_typical | 2 LSB | 0.50 LSB | typical | `staircase --corner typical` (the staircase_schematic bench runs the same decks) | met |
+| staircase | 4 LSB | 0.50 LSB at typical, other corners in the CI run | every corner | `staircase --corner typical` | met at typical |
+| conversion_time | 60 ns | 45.7 ns | slow, -40 C | `conversion --corner slow --at temp=-40` | met |
+| conversion_time_stretch | 40 ns | 45.7 ns | slow, -40 C | as above | missed (stretch, gates nothing) |
+| threshold_spread | 2 LSB | 1.06 LSB, worst of 20 samples | typical | `mismatch --corner typical` | met at typical |
+| sfdr | 66 dB | 69.9 dB (fast, 125 C) to 85.6 dB | typical, slow, fast at -40 and 125 C | `sample_hold` at each | met |
+| sndr | 58 dB | none | | the model is not built | open |
+| power | 250 µW | 172.4 µW | typical | `staircase --corner typical` | met |
+| model_agreement | 1 LSB | none | | the model is not built | open |
+
+The project's own rows hold the plan's block budgets and the cases of the design review.
+
+| row | limit | figure | where | run | status |
+|---|---|---|---|---|---|
+| preamp_gain_latch1, _latch10 | at least 6 | 55.6 to 207 | every corner | `preamp_gain` | met |
+| latch_load_balance | 0.1 fF | 0.0086 fF at most | every corner | `latch_load` | met |
+| quantizer_wrong, _missing | 0 | 0 and 0 | every corner | `quantizer` | met |
+| driver_settling | 0.6 ns | 1.00 to 1.36 ns | every corner | `driver_settling` | open |
+| hold_droop | 0.1 LSB | 0.80 LSB | fast | `hold_droop --corner fast` | open |
+| topplate_hd3 | -72 dBc | -107.6 dBc | typical | `topplate_charge --corner typical` | met at typical |
+| boost_track_time | 1 µs | 5.91 µs | fast | `boost_hold --corner fast` | met |
+| switch_ron | 30 Ω | 18.2 Ω | fast | `boost_hold --corner fast` | met |
+| switch_stress | 1.32 V | 1.61 V for about 30 ps | fast | `boost_hold --corner fast` | open |
+
+Every open row is listed with its reason in `signoff/pending`, which also lists the parts not built
+yet: the real-number model, the quantizer layout and the three planted faults.
+
+![staircase at typical](doc/staircase_typical.png)
+
 
 ## Ports
 
@@ -75,4 +110,26 @@ redraws `doc/staircase_typical.png` from the last typical staircase run with
 | `signoff/` | the locked limits, the configuration `foysar.toml` and the open items in `pending` |
 | `doc/` | the design review table and the notes on design failures met |
 
-CPU_TABLE
+## Simulation cost
+
+A conversion of the whole converter takes about 1,000 time points at RELTOL 1e-3, of which about
+100 fall in each decision, and about 40 CPU-seconds. The converter benches run at RELTOL 1e-3,
+which gave the same codes as 1e-4 in less than half the time, and repeat a deck once at 1e-4 where
+the integrator stalls. CPU figures are user time of `signoff sim` runs on this 8-core machine, taken
+while other benches shared it.
+
+| bench | runs in `make check` | CPU-minutes of one run | measured at |
+|---|---|---|---|
+| staircase (8 decks of 9 conversions) | 4 | 56 | typical |
+| staircase_schematic | 1 | 56 | typical, same decks |
+| conversion (4 search rounds of 8 first decisions, then 3 conversions) | 2 | 27 | slow, -40 C |
+| mismatch (two probe runs, a second pair where the shared offset is large) | 60 | 2.3 | typical, mean of 20 samples |
+| sample_hold (RELTOL 1e-5, full and half amplitude) | 6 | 14 | typical, -40 C and 125 C |
+| quantizer (40 decisions, about 225 time points each at RELTOL 1e-4) | 4 | 6 | typical |
+| hold_droop | 1 | 2.5 | fast |
+| topplate_charge | 3 | 1.5 | typical |
+| driver_settling, latch_load | 4 each | under 0.2 | typical |
+| preamp_gain, boost_hold | 4 and 1 | not measured | |
+
+The whole of `make check` needs about 600 CPU-minutes, CI_WALL, which is more than the 55
+minutes the plan allowed. The mismatch bench also takes more than its 1.5 CPU-minutes a sample.

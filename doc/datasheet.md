@@ -1,0 +1,55 @@
+# foysar datasheet
+
+foysar is a 10-bit, 10 MS/s differential SAR converter for IHP SG13G2, built from sg13_lv devices
+only. Bootstrapped NMOS switches sample the input on the top plates of two binary-weighted
+cap_cmim arrays, and a shared-preamplifier quantizer with ten latches resolves one bit per latch.
+foysar has no trim, so every error given here is untrimmed.
+
+The figures are simulated on the schematic with estimated wire loads, not on a layout, and come
+from the `signoff sim` runs named in the README. The model and the layout are not built yet.
+
+## Operating conditions
+
+| parameter | value |
+|---|---|
+| supply VDD | 1.08 to 1.32 V, 1.2 V nominal |
+| temperature | -40 to 125 C |
+| reference VREF | 1.0 V, from a source of up to 50 Ω with no external capacitance |
+| input common mode | 0.5 V |
+| full scale | 2 Vpp differential, 1 LSB = 1.95 mV |
+| input source | 100 Ω per side |
+| sample clock | 10 MS/s, CLK high tracks, 30 ns high in every 100 ns |
+| output load | 20 fF per pin |
+
+## Timing
+
+| parameter | value | condition |
+|---|---|---|
+| sampling edge to DONE | 30.8 ns (slowest of 64 staircase levels) | typical |
+| sampling edge to DONE, input within 0.5 LSB of the MSB threshold | 45.7 ns | slow, 1.08 V, -40 C |
+| longest CLK-high time | 5.9 µs | fast, 125 C, boost within 0.2 V of VDD |
+| shortest CLK-low time that recharges the boost capacitor | 3.8 ns | fast, 125 C |
+| START after the switch gate has fallen | 0.42 ns or more | every corner of sample_hold |
+
+Codes are valid 1 ns after DONE rises and hold until CLK rises. A conversion that has not finished
+when CLK rises is abandoned and its undecided bits read 0. The boost capacitors charge while CLK is
+low, so the first conversion after power-up is invalid.
+
+## Performance
+
+| parameter | value | condition |
+|---|---|---|
+| staircase error, 64 levels across ±0.95 V, after offset and gain | 0.50 LSB | typical |
+| sampled-and-held SFDR, 63/128 of the sample rate | 69.9 dB | fast, 125 C (worst of six) |
+| largest threshold difference between latches | 1.06 LSB | typical, worst of 20 mismatch samples |
+| power, VDD and VREF | 172 µW | typical, 10 MS/s; nothing draws static current |
+| gain | 524.5 codes per volt | typical |
+| SNDR | not yet given | from the model, not built |
+
+## Known limits
+
+The off sampling switches leak into the plate that falls at the first step before the plates
+converge. At the fast corner and 125 C this moves the plates by 0.8 LSB during a conversion, with a
+sign that follows the first decision. At each sampling edge the protection device of each switch
+sees about 1.6 V for about 30 ps at the fast corner. The reference source resistance limits the MSB
+settling to 1.0 to 1.36 ns. These are listed as open items in `signoff/pending`.
