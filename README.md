@@ -30,20 +30,21 @@ synthesised logic anywhere in the macro.
 ## Results
 
 Every figure below comes from the schematic (leaf cells as xschem netlists with estimated wire
-loads); nothing is drawn or extracted yet and the model is not built. Each names the `signoff sim`
-run that made it on 2026-12-19; `make check` reruns all of them. The full table of the last
-`signoff run` is `build/signoff/foysar/spec/table.md`.
+loads); nothing is drawn or extracted yet and the model is not built. "CI" marks a figure from the
+`make check` run of commit 19a524b in a clean clone on 2026-12-20; the others name the
+`signoff sim` run that made them on 2026-12-19. `make check` reruns all of them, and the full
+table of the last `signoff run` is `build/signoff/foysar/spec/table.md`.
 
 | row | limit | figure | where | run | status |
 |---|---|---|---|---|---|
-| staircase_typical | 2 LSB | 0.50 LSB | typical | `staircase --corner typical` (the staircase_schematic bench runs the same decks) | met |
-| staircase | 4 LSB | 0.50 LSB at typical, other corners in the CI run | every corner | `staircase --corner typical` | met at typical |
-| conversion_time | 60 ns | 45.7 ns | slow, -40 C | `conversion --corner slow --at temp=-40` | met |
-| conversion_time_stretch | 40 ns | 45.7 ns | slow, -40 C | as above | missed (stretch, gates nothing) |
+| staircase_typical | 2 LSB | 0.53 LSB | typical | CI, staircase_schematic | met |
+| staircase | 4 LSB | 0.49 (slow), 0.53 (typical), 0.75 (fast), 0.65 LSB (fast_cold) | every corner | CI, staircase | met |
+| conversion_time | 60 ns | 45.7 ns at -40 C, 47.0 ns at 125 C | slow | CI, conversion | met |
+| conversion_time_stretch | 40 ns | 47.0 ns | slow | CI, conversion | missed (stretch, gates nothing) |
 | threshold_spread | 2 LSB | 1.06 LSB, worst of 20 samples | typical | `mismatch --corner typical` | met at typical |
 | sfdr | 66 dB | 69.9 dB (fast, 125 C) to 85.6 dB | typical, slow, fast at -40 and 125 C | `sample_hold` at each | met |
 | sndr | 58 dB | none | | the model is not built | open |
-| power | 250 µW | 172.4 µW | typical | `staircase --corner typical` | met |
+| power | 250 µW | 175.1 µW | typical | CI, staircase | met |
 | model_agreement | 1 LSB | none | | the model is not built | open |
 
 The project's own rows hold the plan's block budgets and the cases of the design review.
@@ -112,16 +113,16 @@ redraws `doc/staircase_typical.png` from the last typical staircase run with
 
 ## Simulation cost
 
-A conversion of the whole converter takes about 1,000 time points at RELTOL 1e-3, of which about
-100 fall in each decision, and about 40 CPU-seconds. The converter benches run at RELTOL 1e-3,
+A conversion of the whole converter takes 950 to 1,040 time points at RELTOL 1e-3 (CI, staircase),
+of which about 100 fall in each decision, and about 45 CPU-seconds. The converter benches run at RELTOL 1e-3,
 which gave the same codes as 1e-4 in less than half the time, and repeat a deck once at 1e-4 where
 the integrator stalls. CPU figures are user time of `signoff sim` runs on this 8-core machine, taken
 while other benches shared it.
 
 | bench | runs in `make check` | CPU-minutes of one run | measured at |
 |---|---|---|---|
-| staircase (8 decks of 9 conversions) | 4 | 56 | typical |
-| staircase_schematic | 1 | 56 | typical, same decks |
+| staircase (8 decks of 9 conversions) | 4 | 54 to 60 | every corner, CI |
+| staircase_schematic | 1 | 54 | typical, same decks |
 | conversion (4 search rounds of 8 first decisions, then 3 conversions) | 2 | 27 | slow, -40 C |
 | mismatch (two probe runs, a second pair where the shared offset is large) | 60 | 2.3 | typical, mean of 20 samples |
 | sample_hold (RELTOL 1e-5, full and half amplitude) | 6 | 14 | typical, -40 C and 125 C |

@@ -26,7 +26,7 @@ from the `signoff sim` runs named in the README. The model and the layout are no
 | parameter | value | condition |
 |---|---|---|
 | sampling edge to DONE | 30.8 ns (slowest of 64 staircase levels) | typical |
-| sampling edge to DONE, input within 0.5 LSB of the MSB threshold | 45.7 ns | slow, 1.08 V, -40 C |
+| sampling edge to DONE, input within 0.5 LSB of the MSB threshold | 45.7 ns at -40 C, 47.0 ns at 125 C | slow, 1.08 V |
 | longest CLK-high time | 5.9 µs | fast, 125 C, boost within 0.2 V of VDD |
 | shortest CLK-low time that recharges the boost capacitor | 3.8 ns | fast, 125 C |
 | START after the switch gate has fallen | 0.42 ns or more | every corner of sample_hold |
@@ -39,11 +39,11 @@ low, so the first conversion after power-up is invalid.
 
 | parameter | value | condition |
 |---|---|---|
-| staircase error, 64 levels across ±0.95 V, after offset and gain | 0.50 LSB | typical |
+| staircase error, 64 levels across ±0.95 V, after offset and gain | 0.49 to 0.75 LSB | every corner |
 | sampled-and-held SFDR, 63/128 of the sample rate | 69.9 dB | fast, 125 C (worst of six) |
 | largest threshold difference between latches | 1.06 LSB | typical, worst of 20 mismatch samples |
-| power, VDD and VREF | 172 µW | typical, 10 MS/s; nothing draws static current |
-| gain | 524.5 codes per volt | typical |
+| power, VDD and VREF | 175 µW (151 µW slow, 227 µW fast) | typical, 10 MS/s; nothing draws static current |
+
 | SNDR | not yet given | from the model, not built |
 
 ## Known limits
