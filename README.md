@@ -41,8 +41,8 @@ table of the last `signoff run` is `build/signoff/foysar/spec/table.md`.
 | staircase | 4 LSB | 0.49 (slow), 0.53 (typical), 0.75 (fast), 0.65 LSB (fast_cold) | every corner | CI, staircase | met |
 | conversion_time | 60 ns | 45.7 ns at -40 C, 47.0 ns at 125 C | slow | CI, conversion | met |
 | conversion_time_stretch | 40 ns | 47.0 ns | slow | CI, conversion | missed (stretch, gates nothing) |
-| threshold_spread | 2 LSB | 1.06 LSB, worst of 20 samples | typical | `mismatch --corner typical` | met at typical |
-| sfdr | 66 dB | 69.9 dB (fast, 125 C) to 85.6 dB | typical, slow, fast at -40 and 125 C | `sample_hold` at each | met |
+| threshold_spread | 2 LSB | 1.10 LSB, worst of 60 samples (fast, sample 19) | typical, slow, fast | CI, mismatch | met |
+| sfdr | 66 dB | 69.9 dB (fast, 125 C) to 85.6 dB | typical, slow, fast at -40 and 125 C | CI, sample_hold | met |
 | sndr | 58 dB | none | | the model is not built | open |
 | power | 250 µW | 175.1 µW | typical | CI, staircase | met |
 | model_agreement | 1 LSB | none | | the model is not built | open |
@@ -56,7 +56,7 @@ The project's own rows hold the plan's block budgets and the cases of the design
 | quantizer_wrong, _missing | 0 | 0 and 0 | every corner | `quantizer` | met |
 | driver_settling | 0.6 ns | 1.00 to 1.36 ns | every corner | `driver_settling` | open |
 | hold_droop | 0.1 LSB | 0.80 LSB | fast | `hold_droop --corner fast` | open |
-| topplate_hd3 | -72 dBc | -107.6 dBc | typical | `topplate_charge --corner typical` | met at typical |
+| topplate_hd3 | -72 dBc | -104.4 dBc (slow) at worst | typical, slow, fast | CI, topplate_charge | met |
 | boost_track_time | 1 µs | 5.91 µs | fast | `boost_hold --corner fast` | met |
 | switch_ron | 30 Ω | 18.2 Ω | fast | `boost_hold --corner fast` | met |
 | switch_stress | 1.32 V | 1.61 V for about 30 ps | fast | `boost_hold --corner fast` | open |
@@ -132,5 +132,10 @@ while other benches shared it.
 | driver_settling, latch_load | 4 each | under 0.2 | typical |
 | preamp_gain, boost_hold | 4 and 1 | not measured | |
 
-The whole of `make check` needs about 600 CPU-minutes, CI_WALL, which is more than the 55
+The whole of `make check` needs about 600 CPU-minutes, 82 minutes of wall time in the clean-clone
+run of commit 19a524b, which is more than the 55
 minutes the plan allowed. The mismatch bench also takes more than its 1.5 CPU-minutes a sample.
+
+The clean-clone run of commit 19a524b ended `SIGNOFF OPEN`: 14 of 19 rows met, and the five that
+failed (sndr, model_agreement, driver_settling, hold_droop, switch_stress) are each in
+`signoff/pending`.

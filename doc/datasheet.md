@@ -41,7 +41,7 @@ low, so the first conversion after power-up is invalid.
 |---|---|---|
 | staircase error, 64 levels across ±0.95 V, after offset and gain | 0.49 to 0.75 LSB | every corner |
 | sampled-and-held SFDR, 63/128 of the sample rate | 69.9 dB | fast, 125 C (worst of six) |
-| largest threshold difference between latches | 1.06 LSB | typical, worst of 20 mismatch samples |
+| largest threshold difference between latches | 1.10 LSB | worst of 20 mismatch samples at each of typical, slow and fast |
 | power, VDD and VREF | 175 µW (151 µW slow, 227 µW fast) | typical, 10 MS/s; nothing draws static current |
 
 | SNDR | not yet given | from the model, not built |
