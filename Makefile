@@ -28,8 +28,9 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 test: netlists
 	python3 -m pytest -q tests
 
+# signoff runs one bench per core, so each bench runs its own decks one at a time
 signoff: netlists
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@status=0; for config in $(CONFIGS); do FOYSAR_WORKERS=1 signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 check: setup

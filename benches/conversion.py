@@ -8,7 +8,6 @@ from foysar_run import BenchError
 sys.path.insert(0, str(run.ROOT))
 from tools import search, waveform  # noqa: E402
 
-WORKERS = 8
 BRACKET_LSB = (-16.0, 16.0)
 RESOLUTION_LSB = 0.01
 FIRST_DECISION_NS = 25e-9
@@ -24,7 +23,7 @@ def first_decisions(corner, round_number, inputs_lsb):
             stop=run.sample_time(0) + FIRST_DECISION_NS,
         )
         decks.append((path, text))
-    run.run_decks(decks, WORKERS)
+    run.run_decks(decks)
     results = []
     for path, _ in decks:
         waves = waveform.read(path.with_name("waves.txt"))
@@ -35,9 +34,11 @@ def first_decisions(corner, round_number, inputs_lsb):
 def main():
     corner = run.Corner.from_environment()
     rounds = iter(range(100))
+
+    # one deck a round when decks run one at a time; else a round fills the cores
     threshold = search.parallel_bisect(
         lambda points: first_decisions(corner, next(rounds), points),
-        *BRACKET_LSB, RESOLUTION_LSB, WORKERS - 1, max_rounds=8,
+        *BRACKET_LSB, RESOLUTION_LSB, max(1, run.workers() - 1), max_rounds=16,
     )
     print(f"msb_threshold_lsb = {threshold:.4f}")
 
@@ -47,7 +48,7 @@ def main():
         path = corner.folder / "convert" / f"input{index}" / "convert.sp"
         text = run.converter_deck(corner, [value * run.LSB], path.with_name("waves.txt"), f"conversion at {value:+.3f} lsb")
         decks.append((path, text))
-    logs = run.run_decks(decks, WORKERS)
+    logs = run.run_decks(decks)
 
     slowest = 0.0
     for (path, _), value, log in zip(decks, inputs, logs):

@@ -138,8 +138,25 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def run_decks(decks, workers):
-    """Runs each (path, text) deck in its own ngspice process and folder, at most `workers` at once."""
+def workers():
+    """Decks run at once: FOYSAR_WORKERS, or every core when a bench runs alone.
+
+    signoff run already runs one bench per core, so make check sets FOYSAR_WORKERS=1.
+    """
+    value = os.environ.get("FOYSAR_WORKERS", "")
+    if not value:
+        return os.cpu_count() or 1
+    try:
+        count = int(value)
+    except ValueError:
+        raise BenchError(f"FOYSAR_WORKERS is not a count: {value!r}") from None
+    if count < 1:
+        raise BenchError(f"FOYSAR_WORKERS must be at least 1, not {count}")
+    return count
+
+
+def run_decks(decks):
+    """Runs each (path, text) deck in its own ngspice process and folder, workers() at once."""
     init = spiceinit()
 
     def one(item):
@@ -164,7 +181,7 @@ def run_decks(decks, workers):
             raise BenchError(f"ngspice failed on {path}, see {log}")
         return log
 
-    with ThreadPoolExecutor(max_workers=workers) as pool:
+    with ThreadPoolExecutor(max_workers=max(1, min(workers(), len(decks)))) as pool:
         return list(pool.map(one, decks))
 
 

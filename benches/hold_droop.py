@@ -64,7 +64,7 @@ def main():
             extra_save=("v.xadc.vleakp#branch", "v.xadc.vleakn#branch"), top="foysar_probe", extra=extra,
         )
         decks.append((path, text))
-    run.run_decks(decks, len(decks))
+    run.run_decks(decks)
 
     unit = waveform.read(corner.folder / "unit" / "waves.txt")
     charge_per_volt = -np.trapezoid(unit["i(vstep)"], unit.time)

@@ -142,7 +142,7 @@ def probe_pair(corner, center_lsb, name):
     for side, value in (("above", center_lsb + PROBE_INPUT_LSB), ("below", center_lsb - PROBE_INPUT_LSB)):
         path = corner.folder / name / side / "probe.sp"
         decks.append((path, probe_deck(corner, value, path.with_name("waves.txt"))))
-    run.run_decks(decks, len(decks))
+    run.run_decks(decks)
     waves = [waveform.read(path.with_name("waves.txt")) for path, _ in decks]
     return [latch_line(*waves, latch, corner.vdd) for latch in range(1, LATCHES + 1)]
 

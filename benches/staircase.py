@@ -24,7 +24,7 @@ def main():
         path = corner.folder / f"deck{deck}" / "staircase.sp"
         text = run.converter_deck(corner, [0.0] + mine, path.with_name("waves.txt"), f"staircase deck {deck}")
         decks.append((path, text))
-    logs = run.run_decks(decks, DECKS)
+    logs = run.run_decks(decks)
 
     codes = [None] * LEVELS
     times, powers, points = [], [], 0

@@ -60,7 +60,7 @@ def sweep_deck(corner, output):
 def main():
     corner = run.Corner.from_environment()
     path = corner.folder / "sweep" / "sweep.sp"
-    run.run_decks([(path, sweep_deck(corner, path.with_name("waves.txt")))], 1)
+    run.run_decks([(path, sweep_deck(corner, path.with_name("waves.txt")))])
     waves = waveform.read(path.with_name("waves.txt"))
 
     sweeping = waves.time >= SWEEP_START
