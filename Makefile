@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 STAIRCASE_LOG := build/signoff/foysar.sim.staircase_schematic/spec/staircase_schematic/typical/command.log
 
-.PHONY: all setup netlists test signoff check staircase plots clean
+.PHONY: all setup netlists test signoff check staircase plots clean crossings threshold-check
 
 all: netlists
 
@@ -44,6 +44,27 @@ staircase: setup netlists
 
 clean:
 	rm -rf build
+
+# studies outside CI, each corner and bench in its own folder under build/studies; the logs are read
+# into the design review
+STUDIES := studies/studies.toml
+CROSSINGS := slow_hot fast_low_hot fast_low_cold slow_fast fast_slow slow_short_delay fast_long_delay
+CROSSING_BENCHES := settling preamp_gain quantizer driver_settling latch_load boost_hold
+
+crossings: setup netlists
+	@mkdir -p build/studies
+	@status=0; for corner in $(CROSSINGS); do \
+	  signoff sim $(STUDIES) $(CROSSING_BENCHES) --corner $$corner --out build/studies/$$corner \
+	    >build/studies/$$corner.log 2>&1 || { echo "$$corner: failed, see build/studies/$$corner.log"; status=1; }; \
+	done; exit $$status
+
+# the threshold search against direct decisions, two samples at typical and at fast
+threshold-check: setup netlists
+	@mkdir -p build/studies
+	@for corner in typical fast; do \
+	  signoff sim $(STUDIES) threshold_check --corner $$corner --samples 2 --out build/studies/threshold_$$corner \
+	    >build/studies/threshold_$$corner.log 2>&1 || exit 1; \
+	done
 
 # doc/staircase_typical.png is made here from the last typical staircase run
 plots:

@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tools import waveform  # noqa: E402
+from tools import settling, waveform  # noqa: E402
 
 PERIOD = 100e-9
 TRACK = 30e-9
@@ -20,6 +20,10 @@ RAMP = 10e-9
 FIRST_RISE = 20e-9
 LSB = 2.0 / 1024
 OUTPUTS = [f"d{bit}" for bit in range(9, -1, -1)]
+PLATES = ["v(xadc.topp)", "v(xadc.topn)"]
+ENABLES = [f"v(xadc.xq.en{latch})" for latch in range(2, 11)]
+DECISIONS = [f"v(xadc.{side}{latch})" for latch in range(1, 10) for side in "pn"]
+SETTLE_GUARD = 20e-12
 LOOSE = ".option method=gear reltol=1e-3"
 TIGHT = ".option method=gear reltol=1e-4"
 
@@ -74,6 +78,52 @@ def levels_pwl(levels, sign):
     return " ".join(f"{t:.6g} {v:.9g}" for t, v in points)
 
 
+def deck_head(corner, title, extra=""):
+    """Title, models, cells and the converter's netlists, and the supplies behind their impedances.
+
+    VREF ramps with VDD: held at 0 V while VDD ramped, the drivers' wells stalled the integrator
+    near 5 ns with 'trouble with node vref'.
+    """
+    return [
+        title,
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {ROOT / 'spice' / 'quantizer.spice'}",
+        f".include {ROOT / 'spice' / 'foysar.spice'}",
+        extra,
+        "",
+        f"vvdd vdd 0 pwl(0 0 {RAMP:.6g} {corner.vdd})",
+        f"vvref vref_source 0 pwl(0 0 {RAMP:.6g} {corner.vref})",
+        "rref vref_source vref 50",
+    ]
+
+
+def clock_lines(corner, clock_high=TRACK):
+    return [
+        f"vclk clk_source 0 pulse(0 {corner.vdd} {FIRST_RISE:.6g} {EDGE:.6g} {EDGE:.6g} {clock_high:.6g} {PERIOD:.6g})",
+        "rclk clk_source clk 50",
+    ]
+
+
+def deck_tail(saves, stop, output, option=LOOSE, step="1n", digits=9):
+    return [
+        "",
+        option,
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(saves),
+        f"tran {step} {stop:.6g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"option numdgt={digits}",
+        f"wrdata {output} " + " ".join(saves),
+        "rusage tranpoints trantime",
+        ".endc",
+        ".end",
+        "",
+    ]
+
+
 def converter_deck(corner, levels, output, title, stop=None, extra_save=(), clock_high=TRACK, top="foysar", extra=""):
     """A deck converting one differential level per period; levels[0] is discarded by the callers.
 
@@ -81,24 +131,8 @@ def converter_deck(corner, levels, output, title, stop=None, extra_save=(), cloc
     """
     stop = stop if stop is not None else rise_time(len(levels)) + 1e-9
     saves = ["v(clk)", "v(done)"] + [f"v({name})" for name in OUTPUTS]
-    saves += ["i(vvdd)", "i(vvref)"] + list(extra_save)
-    lines = [
-        title,
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-    ]
-    lines += [
-        f".include {ROOT / 'spice' / 'quantizer.spice'}",
-        f".include {ROOT / 'spice' / 'foysar.spice'}",
-        extra,
-        "",
-        "* supplies ramp up while CLK is low, so the boost capacitors charge; vref follows vdd",
-        f"vvdd vdd 0 pwl(0 0 {RAMP:.6g} {corner.vdd})",
-        f"vvref vref_source 0 pwl(0 0 {RAMP:.6g} 0 {1.5 * RAMP:.6g} {corner.vref})",
-        "rref vref_source vref 50",
-        "",
-        f"vclk clk_source 0 pulse(0 {corner.vdd} {FIRST_RISE:.6g} {EDGE:.6g} {EDGE:.6g} {clock_high:.6g} {PERIOD:.6g})",
-        "rclk clk_source clk 50",
+    saves += ["i(vvdd)", "i(vvref)"] + PLATES + ENABLES + DECISIONS + list(extra_save)
+    lines = deck_head(corner, title, extra) + clock_lines(corner, clock_high) + [
         f"vinp inp_source 0 pwl({levels_pwl(levels, +1)})",
         "rinp inp_source inp 100",
         f"vinn inn_source 0 pwl({levels_pwl(levels, -1)})",
@@ -107,24 +141,8 @@ def converter_deck(corner, levels, output, title, stop=None, extra_save=(), cloc
         "xadc inp inn clk vref " + " ".join(OUTPUTS) + f" done vdd 0 {top}",
     ]
     lines += [f"cload_{name} {name} 0 20f" for name in OUTPUTS + ["done"]]
-    lines += [
-        "",
-        "* codes match those at reltol=1e-4, at less than half the cpu time",
-        LOOSE,
-        ".control",
-        "set num_threads=1",
-        "save " + " ".join(saves),
-        f"tran 1n {stop:.6g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        f"wrdata {output} " + " ".join(saves),
-        "rusage tranpoints trantime",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+    lines += ["* codes match those at reltol=1e-4, at less than half the cpu time"]
+    return "\n".join(lines + deck_tail(saves, stop, output))
 
 
 def spiceinit():
@@ -229,3 +247,28 @@ def supply_power(waves, corner, first_period, last_period):
     vdd_current = -waveform.mean_over(waves.time, waves["i(vvdd)"], start, stop)
     vref_current = -waveform.mean_over(waves.time, waves["i(vvref)"], start, stop)
     return corner.vdd * vdd_current + corner.vref * vref_current
+
+
+def settle_errors(waves, periods, vdd):
+    """Differential top-plate error in LSB at each enable of latches 2 to 10, against the plates just
+    before that latch's own decision steps them (DONE for latch 10).
+    """
+    time = waves.time
+    difference = waves[PLATES[0]] - waves[PLATES[1]]
+    edges = []
+    for period in periods:
+        start, stop = sample_time(period), rise_time(period + 1)
+        for latch in range(2, 11):
+            fired = waveform.crossings(time, waves[f"v(xadc.xq.en{latch})"], vdd / 2, "rise", start, stop)
+            if not len(fired):
+                break
+            if latch < 10:
+                steps = [waveform.crossings(time, waves[f"v(xadc.{side}{latch})"], vdd / 2, "rise", fired[0], stop)
+                         for side in "pn"]
+                steps = [edge[0] for edge in steps if len(edge)]
+            else:
+                steps = list(waveform.crossings(time, waves["v(done)"], vdd / 2, "rise", fired[0], stop)[:1])
+            if not steps:
+                break
+            edges.append((float(fired[0]), float(min(steps)) - SETTLE_GUARD))
+    return [error / LSB for error in settling.errors_at(time, difference, edges)]

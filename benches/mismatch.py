@@ -1,15 +1,14 @@
-"""Input-referred thresholds of the ten latches in one mismatch sample.
+"""Input-referred thresholds of the ten latches in one mismatch sample, from their own decisions.
 
 The converter is rebuilt with its drivers wired for common-mode steps: once latch k has decided,
 both arrays drop the bottom plate of the next smaller bit, so each top plate falls by as much as the
-common mode falls in a real conversion while the difference stays where the input put it. Two runs,
-one a little above and one a little below midscale, give each latch's early regeneration imbalance
-at the same time after its enable, and the threshold is the zero of the line through the two.
+common mode falls in a real conversion. One conversion a round gives every latch one decision. A
+small capacitor stepped with the common mode moves the difference that the next latch sees, so each
+latch is bisected on its own, and the difference at every enable is read from the plates.
 """
 
+import math
 import sys
-
-import numpy as np
 
 import foysar_run as run
 from foysar_run import BenchError
@@ -18,12 +17,29 @@ sys.path.insert(0, str(run.ROOT))
 from tools import search, waveform  # noqa: E402
 
 LATCHES = 10
-PROBE_INPUT_LSB = 3.0
-IMBALANCE_V = 0.1
 MULTIPLIER = {8: 8, 7: 4, 6: 2}
+RESOLUTION_LSB = 0.08
+FIRST_STEP_LSB = 0.5
+MAX_ROUNDS = 14
+SMALLEST_STEP_LSB = 0.002
+
+# cap_cmim: area and edge capacitance, and the array's unit, which moves its plate by about
+# 512/533 LSB with the measured parasitic
+UNIT_SIDE = 2.3e-6
+AREA_F_PER_M2 = 1.5e-3
+EDGE_F_PER_M = 40e-12
+LSB_PER_UNIT = 512 / 533
 
 
-def harness():
+def cap_side(step_lsb):
+    """Side of a square cap_cmim that moves one plate by step_lsb."""
+    unit = AREA_F_PER_M2 * UNIT_SIDE ** 2 + 4 * EDGE_F_PER_M * UNIT_SIDE
+    wanted = unit * step_lsb / LSB_PER_UNIT
+    return (-4 * EDGE_F_PER_M + math.sqrt((4 * EDGE_F_PER_M) ** 2 + 4 * AREA_F_PER_M2 * wanted)) / (2 * AREA_F_PER_M2)
+
+
+def harness(steps_lsb):
+    """The converter with common-mode steps; steps_lsb[k - 1] is the difference step after decision k."""
     lines = [
         ".subckt steps INP INN CLK VREF VDD VSS",
         "xclk CLK PH PHB START VDD VSS clkbuf",
@@ -40,21 +56,44 @@ def harness():
         + " D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE VDD VSS quantizer",
         "* the msb plates stay at vref",
         "xhold8 VSS BP8 VREF VSS driver m=8",
+        "xhold8_w VSS BP8 VREF VSS driver_wires m=8",
         "xhold8n VSS BN8 VREF VSS driver m=8",
+        "xhold8n_w VSS BN8 VREF VSS driver_wires m=8",
     ]
-    for k in range(1, 9):
-        bit = 8 - k
-        m = MULTIPLIER.get(bit, 1)
+    for k in range(1, LATCHES):
         lines += [
-            f"* decision {k} lowers bit {bit} on both sides",
+            f"* decision {k} is done",
             f"xmnor{k}a NOR{k} P{k} VSS VSS sg13_lv_nmos w=0.5u l=0.13u",
             f"xmnor{k}b NOR{k} N{k} VSS VSS sg13_lv_nmos w=0.5u l=0.13u",
             f"xmnor{k}c NOR{k}M P{k} VDD VDD sg13_lv_pmos w=2u l=0.13u",
             f"xmnor{k}d NOR{k} N{k} NOR{k}M VDD sg13_lv_pmos w=2u l=0.13u",
             f"xminv{k}a STEP{k} NOR{k} VSS VSS sg13_lv_nmos w=1u l=0.13u",
             f"xminv{k}b STEP{k} NOR{k} VDD VDD sg13_lv_pmos w=2u l=0.13u",
-            f"xdrvp{bit} STEP{k} BP{bit} VREF VSS driver m={m}",
-            f"xdrvn{bit} STEP{k} BN{bit} VREF VSS driver m={m}",
+        ]
+        if k < 9:
+            bit = 8 - k
+            m = MULTIPLIER.get(bit, 1)
+            lines += [
+                f"* and lowers bit {bit} on both sides",
+                f"xdrvp{bit} STEP{k} BP{bit} VREF VSS driver m={m}",
+                f"xdrvp{bit}_w STEP{k} BP{bit} VREF VSS driver_wires m={m}",
+                f"xdrvn{bit} STEP{k} BN{bit} VREF VSS driver m={m}",
+                f"xdrvn{bit}_w STEP{k} BN{bit} VREF VSS driver_wires m={m}",
+            ]
+
+    # the steering capacitors come last, so every device above keeps its mismatch draw; each has a
+    # twin on the other plate whose bottom stays at vref, because a lone one would unbalance the
+    # common-mode steps by about 0.06 lsb per fF
+    for k, step in enumerate(steps_lsb, 1):
+        if abs(step) < SMALLEST_STEP_LSB:
+            continue
+        moved, held = ("TOPN", "TOPP") if step > 0 else ("TOPP", "TOPN")
+        width = f"{cap_side(abs(step)):.4g}"
+        lines += [
+            f"xsteer{k} STEP{k} STEER{k} VREF VSS driver m=1",
+            f"xcsteer{k} {moved} STEER{k} cap_cmim w={width} l={width} m=1",
+            f"xtwin{k} VSS TWIN{k} VREF VSS driver m=1",
+            f"xctwin{k} {held} TWIN{k} cap_cmim w={width} l={width} m=1",
         ]
     lines += [".ends", ""]
     return "\n".join(lines)
@@ -64,110 +103,71 @@ def enable_node(latch):
     return "v(xsteps.start)" if latch == 1 else f"v(xsteps.xq.en{latch})"
 
 
-def probe_deck(corner, input_lsb, output):
+def decision_node(latch):
+    return "v(xsteps.d0)" if latch == LATCHES else f"v(xsteps.p{latch})"
+
+
+def round_deck(corner, input_lsb, steps_lsb, output):
     saves = ["v(xsteps.topp)", "v(xsteps.topn)"]
-    for latch in range(1, LATCHES + 1):
-        saves += [enable_node(latch), f"v(xsteps.xq.xl{latch}.a)", f"v(xsteps.xq.xl{latch}.b)"]
+    saves += [enable_node(latch) for latch in range(1, LATCHES + 1)]
+    saves += [decision_node(latch) for latch in range(1, LATCHES + 1)]
     level = input_lsb * run.LSB
-    stop = run.rise_time(1) - 1e-9
-    lines = [
-        f"latch thresholds, input {input_lsb:+.2f} lsb",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        f".include {run.ROOT / 'spice' / 'quantizer.spice'}",
-        f".include {run.ROOT / 'spice' / 'foysar.spice'}",
-        harness(),
-        f"vvdd vdd 0 pwl(0 0 {run.RAMP:.6g} {corner.vdd})",
-        f"vvref vref_source 0 pwl(0 0 {run.RAMP:.6g} 0 {1.5 * run.RAMP:.6g} {corner.vref})",
-        "rref vref_source vref 50",
-        f"vclk clk_source 0 pulse(0 {corner.vdd} {run.FIRST_RISE:.6g} {run.EDGE:.6g} {run.EDGE:.6g} {run.TRACK:.6g} {run.PERIOD:.6g})",
-        "rclk clk_source clk 50",
+    lines = run.deck_head(corner, f"latch thresholds, input {input_lsb:+.4f} lsb", harness(steps_lsb))
+    lines += run.clock_lines(corner) + [
         f"vinp inp_source 0 pwl(0 0 {run.RAMP:.6g} {0.5 + level / 2:.9g})",
         "rinp inp_source inp 100",
         f"vinn inn_source 0 pwl(0 0 {run.RAMP:.6g} {0.5 - level / 2:.9g})",
         "rinn inn_source inn 100",
         "xsteps inp inn clk vref vdd 0 steps",
-        run.LOOSE,
-        ".control",
-        "set num_threads=1",
-        "save " + " ".join(saves),
-        f"tran 1n {stop:.6g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        f"wrdata {output} " + " ".join(saves),
-        "rusage tranpoints trantime",
-        ".endc",
-        ".end",
-        "",
     ]
-    return "\n".join(lines)
+    return "\n".join(lines + run.deck_tail(saves, run.rise_time(1) - 1e-9, output))
 
 
-def imbalance_probe(waves, latch, vdd):
-    """Enable time, top-plate difference at enable, and the latch's imbalance against time from enable."""
-    start = run.sample_time(0)
-    edges = waveform.crossings(waves.time, waves[enable_node(latch)], vdd / 2, "rise", start)
-    if not len(edges):
-        raise BenchError(f"latch {latch} was never enabled")
-    enabled = edges[0]
+def read_round(waves, vdd):
+    """Difference at each latch's enable, in LSB, and each latch's decision (1 when TOPP was higher)."""
+    time = waves.time
     difference = waves["v(xsteps.topp)"] - waves["v(xsteps.topn)"]
-    imbalance = waves[f"v(xsteps.xq.xl{latch}.a)"] - waves[f"v(xsteps.xq.xl{latch}.b)"]
-    return enabled, waveform.value_at(waves.time, difference, enabled), imbalance
+    start, stop = run.sample_time(0), time[-1] - 0.5e-9
+    seen, decisions = [], []
+    for latch in range(1, LATCHES + 1):
+        edges = waveform.crossings(time, waves[enable_node(latch)], vdd / 2, "rise", start)
+        if not len(edges):
+            raise BenchError(f"latch {latch} was never enabled")
+        seen.append(waveform.value_at(time, difference, edges[0]) / run.LSB)
+        decisions.append(int(waveform.value_at(time, waves[decision_node(latch)], stop) > vdd / 2))
+    return seen, decisions
 
 
-def latch_line(above, below, latch, vdd):
-    """Two (top-plate difference, early imbalance) points, read at the same time after enable."""
-    probes = [imbalance_probe(waves, latch, vdd) for waves in (above, below)]
+def search_thresholds(corner):
+    """Each latch's threshold in LSB of differential input, one conversion a round."""
+    found = search.BracketSearch(LATCHES, 0.0, FIRST_STEP_LSB, RESOLUTION_LSB)
 
-    # the earliest time after enable at which either imbalance reaches the probe level
-    delays = []
-    for waves, (enabled, _, imbalance) in zip((above, below), probes):
-        late = waves.time >= enabled
-        reached = np.nonzero(late & (np.abs(imbalance) >= IMBALANCE_V))[0]
-        if len(reached):
-            delays.append(waves.time[reached[0]] - enabled)
-    if not delays:
-        raise BenchError(f"latch {latch} never regenerated")
-    delay = min(delays)
-
-    points = []
-    for waves, (enabled, difference, imbalance) in zip((above, below), probes):
-        points += [difference, waveform.value_at(waves.time, imbalance, enabled + delay)]
-    return points
-
-
-def probe_pair(corner, center_lsb, name):
-    decks = []
-    for side, value in (("above", center_lsb + PROBE_INPUT_LSB), ("below", center_lsb - PROBE_INPUT_LSB)):
-        path = corner.folder / name / side / "probe.sp"
-        decks.append((path, probe_deck(corner, value, path.with_name("waves.txt"))))
-    run.run_decks(decks)
-    waves = [waveform.read(path.with_name("waves.txt")) for path, _ in decks]
-    return [latch_line(*waves, latch, corner.vdd) for latch in range(1, LATCHES + 1)]
-
-
-def bracketed(points):
-    return points[1] * points[3] <= 0
+    # the first round steers nothing, and gives the difference each latch sees for the input itself
+    kick = None
+    for number in range(MAX_ROUNDS):
+        probes = found.probes() if kick is not None else [found.probes()[0]] * LATCHES
+        steps = [probes[k] - probes[k - 1] for k in range(1, LATCHES)]
+        path = corner.folder / f"round{number}" / "round.sp"
+        run.run_decks([(path, round_deck(corner, probes[0], steps, path.with_name("waves.txt")))])
+        seen, decisions = read_round(waveform.read(path.with_name("waves.txt")), corner.vdd)
+        if kick is None:
+            kick = [value - probes[0] for value in seen]
+        found.record([value - offset for value, offset in zip(seen, kick)], decisions)
+        if found.done():
+            break
+    else:
+        raise BenchError(f"thresholds not found within {RESOLUTION_LSB} lsb in {MAX_ROUNDS} rounds: {found.widths()}")
+    print(f"rounds = {number + 1}")
+    print(f"contradictions = {found.contradictions}")
+    return found.thresholds()
 
 
 def main():
     corner = run.Corner.from_environment()
-    lines = probe_pair(corner, 0.0, "first")
-
-    # the shared preamplifier offset can carry every threshold past the probes; probe again around them
-    if not all(bracketed(points) for points in lines):
-        guesses = sorted(search.zero_crossing(*points, extrapolate=True) / run.LSB for points in lines)
-        center = guesses[len(guesses) // 2]
-        print(f"second probe pair around {center:+.3f} lsb")
-        again = probe_pair(corner, center, "second")
-        lines = [first if bracketed(first) else second for first, second in zip(lines, again)]
-
-    thresholds = []
-    for latch, points in enumerate(lines, 1):
-        threshold = search.zero_crossing(*points) / run.LSB
-        thresholds.append(threshold)
+    thresholds = search_thresholds(corner)
+    for latch, threshold in enumerate(thresholds, 1):
         print(f"threshold_latch{latch}_lsb = {threshold:.4f}")
+    print(f"offset_lsb = {sum(thresholds) / LATCHES:.4f}")
     print(f"spread_lsb = {max(thresholds) - min(thresholds):.4f}")
     print(f"cpu_min = {run.cpu_minutes():.2f}")
 

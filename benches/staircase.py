@@ -6,7 +6,7 @@ import foysar_run as run
 from foysar_run import BenchError
 
 sys.path.insert(0, str(run.ROOT))
-from tools import fit, waveform  # noqa: E402
+from tools import fit, settling, waveform  # noqa: E402
 
 LEVELS = 64
 SPAN = 0.95
@@ -27,7 +27,7 @@ def main():
     logs = run.run_decks(decks)
 
     codes = [None] * LEVELS
-    times, powers, points = [], [], 0
+    times, powers, settle, points = [], [], [], 0
     for deck, (path, _) in enumerate(decks):
         waves = waveform.read(path.with_name("waves.txt"))
         periods = range(1, len(levels[deck::DECKS]) + 1)
@@ -35,6 +35,7 @@ def main():
             codes[index] = code
             times.append(decided)
         powers.append(run.supply_power(waves, corner, periods[0], periods[-1]))
+        settle += run.settle_errors(waves, periods, corner.vdd)
         points += run.run_statistics(logs[deck])[0]
 
     print("level  input_v  code")
@@ -44,6 +45,8 @@ def main():
     abandoned = sum(decided is None for decided in times)
     print(f"error_lsb = {line.error_lsb:.4f}")
     print(f"gain_codes_per_v = {line.gain:.3f}")
+    print(f"full_scale_vpp = {1024 / line.gain:.4f}")
+    print(f"settle_error_lsb = {abs(settling.worst(settle)):.4f}")
     print(f"power_uw = {sum(powers) / len(powers) * 1e6:.2f}")
     print(f"abandoned = {abandoned}")
     finished = [decided for decided in times if decided is not None]
@@ -56,6 +59,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, waveform.WaveformError, fit.FitError) as error:
+    except (BenchError, waveform.WaveformError, fit.FitError, settling.SettlingError) as error:
         print(f"staircase: {error}", file=sys.stderr)
         sys.exit(1)

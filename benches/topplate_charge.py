@@ -25,16 +25,7 @@ AMPLITUDE = 0.944
 def sweep_deck(corner, output):
     end = SWEEP_START + SWEEP
     saves = ["v(xadc.topp)", "v(xadc.topn)", "v.xadc.vleakp#branch", "v.xadc.vleakn#branch"]
-    return "\n".join([
-        "top-plate charge while tracking",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        f".include {run.ROOT / 'spice' / 'quantizer.spice'}",
-        f".include {run.ROOT / 'spice' / 'foysar.spice'}",
-        probed_converter(),
-        f"vvdd vdd 0 pwl(0 0 {run.RAMP:.6g} {corner.vdd})",
-        f"vvref vref_source 0 pwl(0 0 {run.RAMP:.6g} 0 {1.5 * run.RAMP:.6g} {corner.vref})",
-        "rref vref_source vref 50",
+    lines = run.deck_head(corner, "top-plate charge while tracking", probed_converter()) + [
         f"vclk clk_source 0 pwl(0 0 {run.FIRST_RISE:.6g} 0 {run.FIRST_RISE + run.EDGE:.6g} {corner.vdd})",
         "rclk clk_source clk 50",
         f"vinp inp_source 0 pwl(0 0 {SWEEP_START:.6g} 0 {end:.6g} 1)",
@@ -43,18 +34,8 @@ def sweep_deck(corner, output):
         "rinn inn_source inn 100",
         "xadc inp inn clk vref " + " ".join(run.OUTPUTS) + " done vdd 0 foysar_probe",
         *[f"cload_{name} {name} 0 20f" for name in run.OUTPUTS + ["done"]],
-        ".option method=gear reltol=1e-5",
-        ".control",
-        "save " + " ".join(saves),
-        f"tran 0.2n {end:.6g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
-        f"wrdata {output} " + " ".join(saves),
-        ".endc",
-        ".end",
-        "",
-    ])
+    ]
+    return "\n".join(lines + run.deck_tail(saves, end, output, ".option method=gear reltol=1e-5", "0.2n", 12))
 
 
 def main():

@@ -129,3 +129,68 @@ def test_zero_crossing_extrapolates_only_when_asked():
         search.zero_crossing(0.0, 1.0, 1.0, 2.0)
     assert search.zero_crossing(0.0, 1.0, 1.0, 2.0, extrapolate=True) == pytest.approx(-1.0, abs=1e-12)
     assert search.zero_crossing(1.0, 2.0, 0.0, 1.0, extrapolate=True) == pytest.approx(-1.0, abs=1e-12)
+
+
+def run_bracket(thresholds, center=0.0, resolution=0.08, rounds=20, error=0.0):
+    found = search.BracketSearch(len(thresholds), center, 0.5, resolution)
+    used = 0
+    while not found.done():
+        used += 1
+        assert used <= rounds
+        applied = [probe + error * (-1) ** index for index, probe in enumerate(found.probes())]
+        found.record(applied, [int(probe > threshold) for probe, threshold in zip(applied, thresholds)])
+    return found, used
+
+
+def test_bracket_search_finds_each_threshold():
+    thresholds = [0.45, 0.27, 0.33, 0.15, 0.09, 0.09, 0.08, 0.03, 0.10, 0.09]
+    found, used = run_bracket(thresholds)
+    for value, threshold in zip(found.thresholds(), thresholds):
+        assert abs(value - threshold) <= 0.04
+    # from 0.5 LSB brackets three halvings reach 0.0625
+    assert used == 5
+
+
+def test_bracket_search_walks_out_to_far_thresholds_both_ways():
+    found, used = run_bracket([6.3, -6.3])
+    low, high = found.thresholds()
+    assert abs(low - 6.3) <= 0.04 and abs(high + 6.3) <= 0.04
+    assert used <= 12
+
+
+def test_bracket_search_takes_the_applied_probe():
+    found, _ = run_bracket([0.2, -0.3], error=0.013)
+    for value, threshold in zip(found.thresholds(), [0.2, -0.3]):
+        assert abs(value - threshold) <= 0.04
+
+
+def test_bracket_search_sign_of_decision():
+    found = search.BracketSearch(1, 0.0, 0.5, 0.08)
+    found.record([0.0], [1])
+    assert found.probes() == [-0.5]
+    found = search.BracketSearch(1, 0.0, 0.5, 0.08)
+    found.record([0.0], [0])
+    assert found.probes() == [0.5]
+
+
+def test_bracket_search_counts_a_contradiction_and_reopens():
+    found = search.BracketSearch(1, 0.0, 0.5, 0.08)
+    found.record([0.0], [0])
+    found.record([0.5], [1])
+    found.record([-0.1], [1])
+    assert found.contradictions == 1
+    assert found.low == [-0.6] and found.high == [-0.1]
+
+
+def test_bracket_search_is_not_done_early():
+    found = search.BracketSearch(2, 0.0, 0.5, 0.08)
+    found.record([0.0, 0.0], [0, 1])
+    with pytest.raises(search.SearchError):
+        found.thresholds()
+
+
+@pytest.mark.parametrize("applied, decisions", [([0.0], [1, 0]), ([0.0, "x"], [1, 0]), ([0.0, 0.1], [1, 2]), ([0.0, float("nan")], [1, 0])])
+def test_bracket_search_garbled_round_fails(applied, decisions):
+    found = search.BracketSearch(2, 0.0, 0.5, 0.08)
+    with pytest.raises(search.SearchError):
+        found.record(applied, decisions)

@@ -123,3 +123,76 @@ def parallel_bisect(decide_many, low, high, resolution, points, max_rounds):
             raise SearchError(f"the decision changes {len(changes)} times in {low:g} .. {high:g}, it is not monotone")
         low, high = grid[changes[0]], grid[changes[0] + 1]
     return 0.5 * (low + high)
+
+
+class BracketSearch:
+    """Thresholds of several monotone 0/1 decisions, searched together with one probe each a round.
+
+    A decision of 1 means the probe lay above that threshold. Until a threshold is bracketed its
+    probe walks away from the first one in doubling steps, then the bracket is halved. The probe
+    actually applied may differ from the one asked for, and is what the bracket takes.
+    """
+
+    def __init__(self, count, center, first_step, resolution):
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise SearchError(f"count must be a positive count, not {count!r}")
+        self.center = _number(center, "center")
+        self.first_step = _number(first_step, "first_step")
+        self.resolution = _number(resolution, "resolution")
+        if not (self.first_step > 0 and self.resolution > 0):
+            raise SearchError("first_step and resolution must be positive")
+        self.low = [None] * count
+        self.high = [None] * count
+        self.steps = [self.first_step] * count
+        self.contradictions = 0
+
+    def probes(self):
+        asked = []
+        for low, high, step in zip(self.low, self.high, self.steps):
+            if low is not None and high is not None:
+                asked.append(0.5 * (low + high))
+            elif low is not None:
+                asked.append(low + step)
+            elif high is not None:
+                asked.append(high - step)
+            else:
+                asked.append(self.center)
+        return asked
+
+    def record(self, applied, decisions):
+        """Takes one round. A decision against the bracket moves that side to the new probe and
+        opens the other side again by the old width; such contradictions are counted.
+        """
+        if len(applied) != len(self.low) or len(decisions) != len(self.low):
+            raise SearchError(f"{len(applied)} probes and {len(decisions)} decisions for {len(self.low)} thresholds")
+        for index, (value, decision) in enumerate(zip(applied, decisions)):
+            value = _number(value, f"probe {index}")
+            decision = _checked(decision, value)
+            low, high = self.low[index], self.high[index]
+            searched = low is not None or high is not None
+            width = None if low is None or high is None else high - low
+            if decision and low is not None and value <= low:
+                self.contradictions += 1
+                self.low[index] = value - width if width is not None else None
+                self.high[index] = value
+            elif not decision and high is not None and value >= high:
+                self.contradictions += 1
+                self.high[index] = value + width if width is not None else None
+                self.low[index] = value
+            elif decision:
+                self.high[index] = value if high is None else min(high, value)
+            else:
+                self.low[index] = value if low is None else max(low, value)
+            if searched and (self.low[index] is None or self.high[index] is None):
+                self.steps[index] *= 2
+
+    def widths(self):
+        return [None if low is None or high is None else high - low for low, high in zip(self.low, self.high)]
+
+    def done(self):
+        return all(width is not None and width <= self.resolution for width in self.widths())
+
+    def thresholds(self):
+        if not self.done():
+            raise SearchError(f"brackets not yet within {self.resolution:g}: {self.widths()}")
+        return [0.5 * (low + high) for low, high in zip(self.low, self.high)]
