@@ -22,8 +22,10 @@ LSB = 2.0 / 1024
 OUTPUTS = [f"d{bit}" for bit in range(9, -1, -1)]
 PLATES = ["v(xadc.topp)", "v(xadc.topn)"]
 ENABLES = [f"v(xadc.xq.en{latch})" for latch in range(2, 11)]
-DECISIONS = [f"v(xadc.{side}{latch})" for latch in range(1, 10) for side in "pn"]
-SETTLE_GUARD = 20e-12
+SETTLE_SPACING = 200e-12
+
+# settling runs: near both ends of the range and one inside, after the discarded first conversion
+SETTLING_LEVELS = [0.0, 0.93, -0.93, 0.31]
 LOOSE = ".option method=gear reltol=1e-3"
 TIGHT = ".option method=gear reltol=1e-4"
 
@@ -131,7 +133,7 @@ def converter_deck(corner, levels, output, title, stop=None, extra_save=(), cloc
     """
     stop = stop if stop is not None else rise_time(len(levels)) + 1e-9
     saves = ["v(clk)", "v(done)"] + [f"v({name})" for name in OUTPUTS]
-    saves += ["i(vvdd)", "i(vvref)"] + PLATES + ENABLES + DECISIONS + list(extra_save)
+    saves += ["i(vvdd)", "i(vvref)"] + PLATES + ENABLES + list(extra_save)
     lines = deck_head(corner, title, extra) + clock_lines(corner, clock_high) + [
         f"vinp inp_source 0 pwl({levels_pwl(levels, +1)})",
         "rinp inp_source inp 100",
@@ -250,25 +252,22 @@ def supply_power(waves, corner, first_period, last_period):
 
 
 def settle_errors(waves, periods, vdd):
-    """Differential top-plate error in LSB at each enable of latches 2 to 10, against the plates just
-    before that latch's own decision steps them (DONE for latch 10).
+    """Differential top-plate settling error in LSB at each enable of latches 2 to 10, and the
+    number of tails that were not exponential.
+
+    The preamplifier kicks the plates once it integrates, so the settled level is extrapolated
+    from the tail before the enable, while the preamplifier is still in reset.
     """
     time = waves.time
-    difference = waves[PLATES[0]] - waves[PLATES[1]]
-    edges = []
+    difference = (waves[PLATES[0]] - waves[PLATES[1]]) / LSB
+    errors, irregular = [], 0
     for period in periods:
         start, stop = sample_time(period), rise_time(period + 1)
         for latch in range(2, 11):
             fired = waveform.crossings(time, waves[f"v(xadc.xq.en{latch})"], vdd / 2, "rise", start, stop)
             if not len(fired):
                 break
-            if latch < 10:
-                steps = [waveform.crossings(time, waves[f"v(xadc.{side}{latch})"], vdd / 2, "rise", fired[0], stop)
-                         for side in "pn"]
-                steps = [edge[0] for edge in steps if len(edge)]
-            else:
-                steps = list(waveform.crossings(time, waves["v(done)"], vdd / 2, "rise", fired[0], stop)[:1])
-            if not steps:
-                break
-            edges.append((float(fired[0]), float(min(steps)) - SETTLE_GUARD))
-    return [error / LSB for error in settling.errors_at(time, difference, edges)]
+            error, exponential = settling.tail_error(time, difference, float(fired[0]), SETTLE_SPACING)
+            errors.append(error)
+            irregular += not exponential
+    return errors, irregular

@@ -8,21 +8,18 @@ from foysar_run import BenchError
 sys.path.insert(0, str(run.ROOT))
 from tools import settling, waveform  # noqa: E402
 
-# near both ends of the range and one inside, after the discarded first conversion
-LEVELS = [0.0, 0.93, -0.93, 0.31]
-
-
 def main():
     corner = run.Corner.from_environment()
     path = corner.folder / "settling" / "settling.sp"
-    (log,) = run.run_decks([(path, run.converter_deck(corner, LEVELS, path.with_name("waves.txt"), "settling"))])
+    (log,) = run.run_decks([(path, run.converter_deck(corner, run.SETTLING_LEVELS, path.with_name("waves.txt"), "settling"))])
     waves = waveform.read(path.with_name("waves.txt"))
-    periods = range(1, len(LEVELS))
-    for level, (code, decided) in zip(LEVELS[1:], run.read_codes(waves, periods, corner.vdd)):
+    periods = range(1, len(run.SETTLING_LEVELS))
+    for level, (code, decided) in zip(run.SETTLING_LEVELS[1:], run.read_codes(waves, periods, corner.vdd)):
         shown = f"{decided * 1e9:.3f} ns" if decided is not None else "not finished"
         print(f"input {level:+.3f} V: code {code}, {shown}")
-    errors = run.settle_errors(waves, periods, corner.vdd)
+    errors, irregular = run.settle_errors(waves, periods, corner.vdd)
     print(f"settle_error_lsb = {abs(settling.worst(errors)):.4f}")
+    print(f"settle_tails_not_exponential = {irregular}")
     print(f"time_points = {run.run_statistics(log)[0]}")
 
 

@@ -27,7 +27,7 @@ def main():
     logs = run.run_decks(decks)
 
     codes = [None] * LEVELS
-    times, powers, settle, points = [], [], [], 0
+    times, powers, settle, irregular, points = [], [], [], 0, 0
     for deck, (path, _) in enumerate(decks):
         waves = waveform.read(path.with_name("waves.txt"))
         periods = range(1, len(levels[deck::DECKS]) + 1)
@@ -35,7 +35,9 @@ def main():
             codes[index] = code
             times.append(decided)
         powers.append(run.supply_power(waves, corner, periods[0], periods[-1]))
-        settle += run.settle_errors(waves, periods, corner.vdd)
+        errors, count = run.settle_errors(waves, periods, corner.vdd)
+        settle += errors
+        irregular += count
         points += run.run_statistics(logs[deck])[0]
 
     print("level  input_v  code")
@@ -47,6 +49,7 @@ def main():
     print(f"gain_codes_per_v = {line.gain:.3f}")
     print(f"full_scale_vpp = {1024 / line.gain:.4f}")
     print(f"settle_error_lsb = {abs(settling.worst(settle)):.4f}")
+    print(f"settle_tails_not_exponential = {irregular}")
     print(f"power_uw = {sum(powers) / len(powers) * 1e6:.2f}")
     print(f"abandoned = {abandoned}")
     finished = [decided for decided in times if decided is not None]

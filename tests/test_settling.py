@@ -10,26 +10,49 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tools import settling  # noqa: E402
 
 TAU = 200e-12
+SPACING = 200e-12
 
 
-def step_response(step_at, height):
+def step_response(step_at, height, final=0.0):
     time = np.linspace(0, 5e-9, 5001)
     after = time >= step_at
-    difference = np.where(after, -height * (1 - np.exp(-(time - step_at) / TAU)), 0.0)
-    return time, difference
+    values = np.where(after, final - height * np.exp(-(time - step_at) / TAU), final - height)
+    return time, values
 
 
-def test_exponential_tail_is_read_at_the_firing_edge():
-    time, difference = step_response(1e-9, 0.48)
-    (error,) = settling.errors_at(time, difference, [(2.2e-9, 4.9e-9)])
-    expected = 0.48 * math.exp(-1.2e-9 / TAU)
-    assert error == pytest.approx(expected, rel=0.01)
+def test_exponential_tail_gives_the_remaining_error():
+    time, values = step_response(1e-9, 0.48)
+    error, exponential = settling.tail_error(time, values, 2.2e-9, SPACING)
+    assert exponential
+    # the plate is still 0.48 exp(-1.2 ns / tau) below where it is going
+    assert error == pytest.approx(-0.48 * math.exp(-1.2e-9 / TAU), rel=0.02)
 
 
 def test_sign_follows_the_direction_of_the_step():
-    time, difference = step_response(1e-9, -0.48)
-    (error,) = settling.errors_at(time, difference, [(2.2e-9, 4.9e-9)])
-    assert error < 0
+    time, values = step_response(1e-9, -0.48)
+    error, _ = settling.tail_error(time, values, 2.2e-9, SPACING)
+    assert error == pytest.approx(0.48 * math.exp(-1.2e-9 / TAU), rel=0.02)
+
+
+def test_settled_tail_has_no_error():
+    time = np.linspace(0, 5e-9, 501)
+    error, exponential = settling.tail_error(time, np.full_like(time, 0.3), 3e-9, SPACING)
+    assert error == 0.0 and exponential
+
+
+def test_a_tail_that_turns_back_is_charged_with_both_changes():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    values = np.array([0.0, 0.0, 0.1, 0.05])
+    error, exponential = settling.tail_error(time, values, 3e-9, 1e-9)
+    assert not exponential
+    assert error == pytest.approx(0.15)
+
+
+def test_a_growing_tail_is_not_exponential():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    values = np.array([0.0, 0.0, 0.1, 0.3])
+    error, exponential = settling.tail_error(time, values, 3e-9, 1e-9)
+    assert not exponential and error == pytest.approx(-0.3)
 
 
 def test_worst_keeps_sign_in_both_orders():
@@ -38,26 +61,22 @@ def test_worst_keeps_sign_in_both_orders():
     assert settling.worst([0.3, -0.1]) == settling.worst([-0.1, 0.3])
 
 
-def test_swapped_edges_fail():
-    time, difference = step_response(1e-9, 0.48)
+@pytest.mark.parametrize("fire, spacing", [(0.2e-9, SPACING), (6e-9, SPACING), (float("nan"), SPACING), ("2n", SPACING), (2e-9, 0.0)])
+def test_bad_times_fail(fire, spacing):
+    time, values = step_response(1e-9, 0.48)
     with pytest.raises(settling.SettlingError):
-        settling.errors_at(time, difference, [(4.9e-9, 2.2e-9)])
-
-
-@pytest.mark.parametrize("edges", [[(2e-9, 6e-9)], [(float("nan"), 3e-9)], [("2n", 3e-9)]])
-def test_bad_edges_fail(edges):
-    time, difference = step_response(1e-9, 0.48)
-    with pytest.raises(settling.SettlingError):
-        settling.errors_at(time, difference, edges)
+        settling.tail_error(time, values, fire, spacing)
 
 
 def test_garbled_waveform_fails():
-    time, difference = step_response(1e-9, 0.48)
-    difference[10] = float("nan")
+    time, values = step_response(1e-9, 0.48)
+    values[10] = float("nan")
     with pytest.raises(settling.SettlingError):
-        settling.errors_at(time, difference, [(2e-9, 3e-9)])
+        settling.tail_error(time, values, 2e-9, SPACING)
     with pytest.raises(settling.SettlingError):
-        settling.errors_at(time[:-1], difference, [(2e-9, 3e-9)])
+        settling.tail_error(time[:-1], values, 2e-9, SPACING)
+    with pytest.raises(settling.SettlingError):
+        settling.tail_error(time[::-1], values, 2e-9, SPACING)
 
 
 def test_no_edges_has_no_worst():

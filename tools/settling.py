@@ -9,31 +9,42 @@ class SettlingError(ValueError):
     pass
 
 
-def errors_at(time, difference, edges):
-    """Difference at each firing time minus its settled value, for (fire, settled) time pairs.
-
-    The settled value is read at the second time of a pair, which must come after the first, while
-    nothing else moves the plates (before the next decision's step).
-    """
+def _vectors(time, values):
     time = np.asarray(time, dtype=float)
-    difference = np.asarray(difference, dtype=float)
-    if time.ndim != 1 or time.shape != difference.shape or len(time) < 2:
-        raise SettlingError("time and difference must be equal vectors of two or more points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(difference))):
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or len(time) < 2:
+        raise SettlingError("time and values must be equal vectors of two or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
         raise SettlingError("a sample is not finite")
     if np.any(np.diff(time) <= 0):
         raise SettlingError("time does not increase")
-    result = []
-    for fire, settled in edges:
-        for value in (fire, settled):
-            if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
-                raise SettlingError(f"edge time {value!r} is not a number")
-            if not time[0] <= value <= time[-1]:
-                raise SettlingError(f"edge time {value:g} lies outside the waveform")
-        if not settled > fire:
-            raise SettlingError(f"settled time {settled:g} does not follow the firing time {fire:g}")
-        result.append(float(np.interp(fire, time, difference) - np.interp(settled, time, difference)))
-    return result
+    return time, values
+
+
+def tail_error(time, values, fire, spacing):
+    """Values at `fire` less the level their exponential tail is heading for.
+
+    Three samples, at fire - 2 spacing, fire - spacing and fire, give the tail's ratio over one
+    spacing (Aitken's extrapolation). A tail that grows or turns back is not exponential; it is
+    then charged with both of its last two changes, and reported as such.
+    Returns (error, exponential).
+    """
+    time, values = _vectors(time, values)
+    for value, name in ((fire, "fire"), (spacing, "spacing")):
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise SettlingError(f"{name} {value!r} is not a number")
+    if not spacing > 0:
+        raise SettlingError("spacing must be positive")
+    if not (time[0] <= fire - 2 * spacing and fire <= time[-1]):
+        raise SettlingError(f"samples around {fire:g} lie outside the waveform")
+    early, middle, late = np.interp([fire - 2 * spacing, fire - spacing, fire], time, values)
+    first, second = middle - early, late - middle
+    if second == 0:
+        return 0.0, True
+    if first != 0 and 0 < second / first < 1:
+        ratio = second / first
+        return float(-second * ratio / (1 - ratio)), True
+    return float(-math.copysign(abs(first) + abs(second), second)), False
 
 
 def worst(errors):

@@ -1,0 +1,83 @@
+"""The settling estimate checked against plates that were given time to settle.
+
+The same conversions run twice: as built, and with every ready delay stretched by a larger delay
+capacitor, so each latch fires long after its step has settled and the preamplifier's kick has
+gone. The difference of the plates at each enable is the direct settling error, printed beside the
+estimate that the staircase and settling benches extrapolate from the tail.
+"""
+
+import re
+import sys
+
+import foysar_run as run
+from foysar_run import BenchError
+
+sys.path.insert(0, str(run.ROOT))
+from tools import settling, waveform  # noqa: E402
+
+CLOCK_HIGH = 10e-9
+STRETCHED_CAP = "w=8e-6 l=8e-6"
+
+
+def subckt(text, name):
+    match = re.search(rf"^\.subckt {name} .*?^\.ends", text, flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise BenchError(f"no subckt {name}")
+    return match.group(0)
+
+
+def stretched(corner):
+    """foysar_slow: foysar whose ready cells have a delay capacitor of four times the area."""
+    ready = subckt(corner.netlist.read_text(), "ready")
+    ready, count = re.subn(r"^(XCD RC VSS cap_cmim) w=\S+ l=\S+", rf"\1 {STRETCHED_CAP}", ready, flags=re.MULTILINE)
+    if count != 1:
+        raise BenchError("the ready cell has no single delay capacitor XCD")
+    quantizer = subckt((run.ROOT / "spice" / "quantizer.spice").read_text(), "quantizer")
+    converter = subckt((run.ROOT / "spice" / "foysar.spice").read_text(), "foysar")
+    return "\n".join([
+        re.sub(r"^\.subckt ready ", ".subckt ready_slow ", ready, flags=re.MULTILINE | re.IGNORECASE),
+        re.sub(r" ready$", " ready_slow", quantizer.replace(".subckt quantizer ", ".subckt quantizer_slow "), flags=re.MULTILINE),
+        converter.replace(".subckt foysar ", ".subckt foysar_slow ").replace("quantizer\n", "quantizer_slow\n"),
+    ])
+
+
+def main():
+    corner = run.Corner.from_environment()
+    decks = []
+    for name, top, extra in (("built", "foysar", ""), ("stretched", "foysar_slow", stretched(corner))):
+        path = corner.folder / name / "settling.sp"
+        text = run.converter_deck(corner, run.SETTLING_LEVELS, path.with_name("waves.txt"), f"settling, {name}",
+                                  clock_high=CLOCK_HIGH, top=top, extra=extra)
+        decks.append((path, text))
+    run.run_decks(decks)
+    built, slow = (waveform.read(path.with_name("waves.txt")) for path, _ in decks)
+
+    periods = range(1, len(run.SETTLING_LEVELS))
+    estimates, _ = run.settle_errors(built, periods, corner.vdd)
+    direct = []
+    for period in periods:
+        start, stop = run.sample_time(period), run.rise_time(period + 1)
+        for latch in range(2, 11):
+            node = f"v(xadc.xq.en{latch})"
+            edges = [waveform.crossings(waves.time, waves[node], corner.vdd / 2, "rise", start, stop) for waves in (built, slow)]
+            if not all(len(edge) for edge in edges):
+                raise BenchError(f"latch {latch} was not enabled in period {period} of both runs")
+            plates = [waveform.value_at(waves.time, waves[run.PLATES[0]] - waves[run.PLATES[1]], edge[0])
+                      for waves, edge in zip((built, slow), edges)]
+            direct.append((plates[0] - plates[1]) / run.LSB)
+    if len(direct) != len(estimates):
+        raise BenchError(f"{len(direct)} direct errors against {len(estimates)} estimates")
+
+    for number, (measured, estimate) in enumerate(zip(direct, estimates)):
+        print(f"edge {number}: direct {measured:+.4f} lsb, estimate {estimate:+.4f} lsb")
+    print(f"settle_direct_lsb = {abs(settling.worst(direct)):.4f}")
+    print(f"settle_estimate_lsb = {abs(settling.worst(estimates)):.4f}")
+    print(f"estimate_miss_lsb = {max(abs(a - b) for a, b in zip(direct, estimates)):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, waveform.WaveformError, settling.SettlingError) as error:
+        print(f"settling_check: {error}", file=sys.stderr)
+        sys.exit(1)
