@@ -31,11 +31,11 @@ xstart_n vss start vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=
 xstart_p vdd start vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * switches; a dummy tied to its own plate instead of the other input is out of the circuit
-xswp inp other_p topp ph phb vdd vss bootswitch
+xswp inp other_p topp ph phb vdd vss vref bootswitch
 xswp_wires inp inn topp ph phb vdd vss bootswitch_wires
 rother_p other_p inn {joined}
 rself_p other_p topp {apart}
-xswn inn other_n topn ph phb vdd vss bootswitch
+xswn inn other_n topn ph phb vdd vss vref bootswitch
 rother_n other_n inp {joined}
 rself_n other_n topn {apart}
 xswn_wires inn inp topn ph phb vdd vss bootswitch_wires
@@ -53,7 +53,7 @@ xpreamp_p vdd topp vdd vdd sg13_lv_pmos w=14u l=1u ng=1 m=1 as=4.76p ad=4.76p ps
 xpreamp_n vdd topn vdd vdd sg13_lv_pmos w=14u l=1u ng=1 m=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
 
 .control
-save v(vdd) v(inp) v(inn) v(topp) v(topn) v(xswp.gate) v(xswn.gate)
+save v(vdd) v(inp) v(inn) v(topp) v(topn) v(xswp.switch_gate) v(xswn.switch_gate)
 
 * long track with the inputs at 1.0 and 0 V
 alterparam high = 40u
@@ -62,8 +62,8 @@ reset
 tran 10n 40.1u
 meas tran supply find v(vdd) at=90n
 let limit = supply - 0.2
-let boost_p = v(xswp.gate) - v(inp)
-let boost_n = v(xswn.gate) - v(inn)
+let boost_p = v(xswp.switch_gate) - v(inp)
+let boost_n = v(xswn.switch_gate) - v(inn)
 * first time below the limit; points above it are pushed 1 s out
 let end_p = vecmin(time + (boost_p ge limit) + (time lt 110e-9))
 let end_n = vecmin(time + (boost_n ge limit) + (time lt 110e-9))
@@ -99,8 +99,8 @@ foreach step 0 1 2 3 4 5 6 7 8 9
   tran 1n $stop
   let gate_p = -1
   let gate_n = -1
-  meas tran gate_p find v(xswp.gate) at=$instant
-  meas tran gate_n find v(xswn.gate) at=$instant
+  meas tran gate_p find v(xswp.switch_gate) at=$instant
+  meas tran gate_n find v(xswn.switch_gate) at=$instant
   meas tran in_p find v(inp) at=$instant
   meas tran in_n find v(inn) at=$instant
   let boost_p = gate_p - in_p
@@ -126,30 +126,64 @@ echo "boost_v = $reference_p"
 echo "hold_min_ns = $long"
 
 * largest voltage across two terminals of any device, inputs at 1.0 and 0 V
+* every terminal pair of both switches: the boost network, then from 67 the two devices that join
+* the switch gate to it, then from 79 the underdrive
 alterparam period = 100n
 reset
 save all
 tran 1n 330n
-set first = ( xswp.gate xswp.gate xswp.gate xswp.gate xswp.boost_top xswp.boost_top xswp.pass
-+ xswp.boost_bottom xswp.stack xswp.pass xswp.gate xswp.boost_top xswp.pass xswp.stack xswp.boost_bottom
-+ xswp.track_b xswp.stack xswp.boost_bottom xswp.track_b xswp.gate xswp.gate xswp.boost_bottom xswp.track_b
-+ topp topp xswn.gate xswn.gate xswn.gate xswn.gate xswn.boost_top xswn.boost_top xswn.pass xswn.boost_bottom
-+ xswn.stack xswn.pass xswn.gate xswn.boost_top xswn.pass xswn.stack xswn.boost_bottom xswn.track_b xswn.stack
-+ xswn.boost_bottom xswn.track_b xswn.gate xswn.gate xswn.boost_bottom xswn.track_b topn topn )
-set second = ( xswp.boost_top xswp.pass xswp.stack xswp.boost_bottom xswp.pass xswp.boost_bottom
-+ xswp.boost_bottom xswp.track_b phb ph vdd vdd vdd vdd vdd vdd vss vss vss inp topp inp inp inp other_p
-+ xswn.boost_top xswn.pass xswn.stack xswn.boost_bottom xswn.pass xswn.boost_bottom xswn.boost_bottom
-+ xswn.track_b phb ph vdd vdd vdd vdd vdd vdd vss vss vss inn topn inn inn inn other_n )
+set first = ( topp xswp.switch_gate topp topp xswp.under topp vdd xswp.gate vdd xswp.boost_bottom phb
++ xswp.boost_bottom xswp.boost_bottom ph xswp.boost_bottom xswp.boost_bottom xswp.track_b xswp.track_b ph
++ xswp.track_b ph xswp.track_b xswp.gate xswp.pass xswp.pass xswp.pass xswp.pass xswp.gate vdd xswp.gate
++ xswp.stack xswp.stack phb topn xswn.switch_gate topn topn xswn.under topn vdd xswn.gate vdd
++ xswn.boost_bottom phb xswn.boost_bottom xswn.boost_bottom ph xswn.boost_bottom xswn.boost_bottom
++ xswn.track_b xswn.track_b ph xswn.track_b ph xswn.track_b xswn.gate xswn.pass xswn.pass xswn.pass xswn.pass
++ xswn.gate vdd xswn.gate xswn.stack xswn.stack phb xswp.switch_gate xswp.boost_bottom xswp.switch_gate
++ xswp.stack xswp.link_on xswp.stack xswn.switch_gate xswn.boost_bottom xswn.switch_gate xswn.stack
++ xswn.link_on xswn.stack xswp.switch_gate vref xswp.switch_gate xswp.under_stack xswp.hold_ref xswp.hold_ref
++ xswp.under_stack vss xswp.link_on vss xswp.kick xswp.kick_off xswp.kick vref xswp.kick_on vref xswp.delay1
++ phb xswp.delay1 phb xswp.delay1 xswp.hold_ref xswp.delay3 xswp.delay3 xswp.hold_ref xswp.link_on
++ xswp.link_on xswp.kick_off xswp.delay3 xswp.kick_off xswp.kick_on xswp.kick_on xswp.kick_on xswp.delay2
++ xswp.delay2 xswp.delay2 xswp.delay3 xswn.switch_gate vref xswn.switch_gate xswn.under_stack xswn.hold_ref
++ xswn.hold_ref xswn.under_stack vss xswn.link_on vss xswn.kick xswn.kick_off xswn.kick vref xswn.kick_on vref
++ xswn.delay1 phb xswn.delay1 phb xswn.delay1 xswn.hold_ref xswn.delay3 xswn.delay3 xswn.hold_ref xswn.link_on
++ xswn.link_on xswn.kick_off xswn.delay3 xswn.kick_off xswn.kick_on xswn.kick_on xswn.kick_on xswn.delay2
++ xswn.delay2 xswn.delay2 xswn.delay3 )
+set second = ( xswp.switch_gate inp inp xswp.under other_p other_p xswp.gate xswp.boost_top xswp.boost_top phb
++ vss vss ph inp inp xswp.track_b inp ph vss vss vdd vdd xswp.pass xswp.boost_top ph vdd xswp.boost_bottom
++ xswp.boost_bottom xswp.stack xswp.stack phb vss vdd xswn.switch_gate inn inn xswn.under other_n other_n
++ xswn.gate xswn.boost_top xswn.boost_top phb vss vss ph inn inn xswn.track_b inn ph vss vss vdd vdd xswn.pass
++ xswn.boost_top ph vdd xswn.boost_bottom xswn.boost_bottom xswn.stack xswn.stack phb vss vdd
++ xswp.boost_bottom xswp.gate xswp.gate xswp.link_on xswp.switch_gate xswp.switch_gate xswn.boost_bottom
++ xswn.gate xswn.gate xswn.link_on xswn.switch_gate xswn.switch_gate vref xswp.under_stack xswp.under_stack
++ xswp.hold_ref vref xswp.under xswp.under xswp.link_on xswp.under xswp.under xswp.kick_off vdd vdd
++ xswp.kick_on xswp.kick xswp.kick phb vdd vdd vss vss xswp.delay3 vref vss vss xswp.hold_ref vref xswp.delay3
++ vdd vss xswp.kick_off vdd vss xswp.delay1 vdd vss xswp.delay2 vref xswn.under_stack xswn.under_stack
++ xswn.hold_ref vref xswn.under xswn.under xswn.link_on xswn.under xswn.under xswn.kick_off vdd vdd
++ xswn.kick_on xswn.kick xswn.kick phb vdd vdd vss vss xswn.delay3 vref vss vss xswn.hold_ref vref xswn.delay3
++ vdd vss xswn.kick_off vdd vss xswn.delay1 vdd vss xswn.delay2 )
 let stress = 0
+let stress_link = 0
+let stress_underdrive = 0
 let index = 1
-while index <= 50
+while index <= 152
   let pair = vecmax(abs(v($first[$&index]) - v($second[$&index])))
   let stress = stress + (pair gt stress) * (pair - stress)
+  if index gt 78
+    let stress_underdrive = stress_underdrive + (pair gt stress_underdrive) * (pair - stress_underdrive)
+  else
+    if index gt 66
+      let stress_link = stress_link + (pair gt stress_link) * (pair - stress_link)
+    end
+  end
   let index = index + 1
 end
 let stress_over = stress - v(vdd)[length(v(vdd)) - 1]
 echo "stress_v = $&stress"
 echo "stress_over_vdd_v = $&stress_over"
+echo "stress_link_v = $&stress_link"
+echo "stress_underdrive_v = $&stress_underdrive"
+meas tran hold_gate_v find v(xswp.switch_gate) at=298n
 
 * on-resistance late in track, 20 mV across the switch and 1 kohm
 save v(inp) v(topp)

@@ -26,9 +26,9 @@ xclk clk ph phb start vdd vss clkbuf
 xclk_wires clk ph phb start vdd vss clkbuf_wires
 
 * switches, each with the dummy from the other input
-xswp inp inn topp ph phb vdd vss bootswitch
+xswp inp inn topp ph phb vdd vss vref bootswitch
 xswp_wires inp inn topp ph phb vdd vss bootswitch_wires
-xswn inn inp topn ph phb vdd vss bootswitch
+xswn inn inp topn ph phb vdd vss vref bootswitch
 xswn_wires inn inp topn ph phb vdd vss bootswitch_wires
 
 * arrays, every bottom plate on the reference
@@ -48,7 +48,7 @@ xstart_n vss start vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=
 xstart_p vdd start vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .control
-save v(topp) v(topn) v(start) v(xswp.gate) v(xswn.gate)
+save v(topp) v(topn) v(start) v(xswp.switch_gate) v(xswn.switch_gate)
 
 * full and half amplitude
 foreach amplitude 0.5 0.25
@@ -92,8 +92,8 @@ foreach amplitude 0.5 0.25
 end
 
 * start edge against the switch gates, last sampling edge
-meas tran gate_p_fall when v(xswp.gate)=0.1 fall=last
-meas tran gate_n_fall when v(xswn.gate)=0.1 fall=last
+meas tran gate_p_fall when v(xswp.switch_gate)=0.1 fall=last
+meas tran gate_n_fall when v(xswn.switch_gate)=0.1 fall=last
 meas tran start_rise when v(start)=0.6 rise=last
 let gate_fall = gate_p_fall
 if gate_n_fall gt gate_p_fall

@@ -11,9 +11,9 @@
 * clock and sampling
 xclk CLK PH PHB START VDD VSS clkbuf
 xclk_w CLK PH PHB START VDD VSS clkbuf_wires
-xswp INP INN TOPP PH PHB VDD VSS bootswitch
+xswp INP INN TOPP PH PHB VDD VSS VREF bootswitch
 xswp_w INP INN TOPP PH PHB VDD VSS bootswitch_wires
-xswn INN INP TOPN PH PHB VDD VSS bootswitch
+xswn INN INP TOPN PH PHB VDD VSS VREF bootswitch
 xswn_w INN INP TOPN PH PHB VDD VSS bootswitch_wires
 
 * arrays

@@ -14,7 +14,16 @@ the DAC and cannot see this.
 An operating point of one off switch at ff and 125 C, plate at 0.02 V and input at 0.5 V, shows where a fix
 lies. The 46 um, 0.13 um switch leaks 148 nA. Two devices of twice the width in series (the same on-resistance)
 leak 100 nA, because their middle node rises only to 63 mV. A 70 um, 0.2 um device leaks 690 nA, since the
-kit's short devices leak less than slightly longer ones. The same 46 um switch with its gate at -0.2 V leaks
-2.5 nA. The off gates of the main switches and the dummies therefore need to be pulled below VSS during
-hold, for example by a capacitor kicked by the sampling edge, while every device stays within VDD across its
-terminals. This is not built yet, and the row stays in the pending list.
+kit's short devices leak less than slightly longer ones. The same 46 um switch with its gate at -0.1,
+-0.15 and -0.2 V leaks 19, 7.0 and 2.6 nA.
+
+Fix: in hold the gates of the main switch and the dummy are pulled below VSS by a capacitor kicked from
+VDD down to VREF shortly after the sampling edge. The switch gate is now its own node, joined to the
+boosted node in track and pulled down with it at the sampling edge, so that none of the devices of the
+boost network sees the negative gate. The kick swing is VDD - VREF, because the gate may go only as far
+below VSS as an input at VREF allows before the switch has more than VDD across it (0.08 V at the slow
+corner). The gates settle at -0.25 V at the fast corner, -0.16 V at typical and -0.06 V at slow.
+hold_droop at the fast corner then gave -0.019 LSB above midscale and -0.050 LSB below.
+
+Runs: hold_droop, fast, schematic, before and after the fix; an operating point of one switch at ff and
+125 C for the leakage figures.
