@@ -27,8 +27,8 @@ from the `signoff sim` runs named in the README. The model and the layout are no
 |---|---|---|
 | sampling edge to DONE | 30.8 ns (slowest of 64 staircase levels) | typical |
 | sampling edge to DONE, input within 0.5 LSB of the MSB threshold | 45.7 ns at -40 C, 47.0 ns at 125 C | slow, 1.08 V |
-| longest CLK-high time | 5.9 µs | fast, 125 C, boost within 0.2 V of VDD |
-| shortest CLK-low time that recharges the boost capacitor | 3.8 ns | fast, 125 C |
+| longest CLK-high time | 4.8 µs | fast, 125 C, boost within 0.2 V of VDD |
+| shortest CLK-low time that recharges the boost capacitor | 4.2 ns (7.2 ns slow, -40 C) | fast, 125 C |
 | START after the switch gate has fallen | 0.42 ns or more | every corner of sample_hold |
 
 Codes are valid 1 ns after DONE rises and hold until CLK rises. A conversion that has not finished

@@ -22,8 +22,9 @@ VDD down to VREF shortly after the sampling edge. The switch gate is now its own
 boosted node in track and pulled down with it at the sampling edge, so that none of the devices of the
 boost network sees the negative gate. The kick swing is VDD - VREF, because the gate may go only as far
 below VSS as an input at VREF allows before the switch has more than VDD across it (0.08 V at the slow
-corner). The gates settle at -0.25 V at the fast corner, -0.16 V at typical and -0.06 V at slow.
-hold_droop at the fast corner then gave -0.019 LSB above midscale and -0.050 LSB below.
+corner). boost_hold reads the switch gate 68 ns into the hold phase at -0.23 V at the fast corner and
+-0.060 V at slow. hold_droop at the fast corner then gave 0.0004 LSB above midscale and -0.054 LSB
+below.
 
-Runs: hold_droop, fast, schematic, before and after the fix; an operating point of one switch at ff and
-125 C for the leakage figures.
+Runs: hold_droop, fast, schematic, before and after the fix; boost_hold, fast and slow, schematic; an
+operating point of one switch at ff and 125 C for the leakage figures.

@@ -22,3 +22,22 @@ track when it was 0.5 um wide at minimum length.
 
 Runs: stress part of boost_hold and the 32-sample sample_hold deck, fast at 125 C, and boost_hold, slow at 125 C,
 schematic.
+
+Splitting the switch gate off the boosted node for the hold underdrive moved the worst pair. boost_hold then
+checks every terminal pair of every device and gave 1.573 V at the fast corner and 1.612 V at the slow corner
+(-40 C, 1.08 V supply), both on the two devices that join the switch gate to the boost network. A two-period
+run of the same circuit names the pairs: at fast, MLINKP gate to drain (switch gate to bottom plate) 1.57 V,
+MLINKN switch gate to STACK 1.56 V and MPROTECT 1.44 V; at slow, MLINKN 1.61 V and MPROTECT 1.53 V. The
+inverters that time the underdrive peak at 1.386 V at fast and 1.208 V at slow (stress_underdrive_v), because
+their outputs overshoot the rails at the clock edges. The existing TRACK_B inverter overshoots in the same way,
+to about 1.34 V at fast.
+
+A fourth attempt was not kept. MPULLDOWN was split into a 1 um device on PHB and a 3 um device on DELAY2, and
+MRESET moved to DELAY2, so that STACK and the bottom plate fall about two gates later than the gates start to.
+In a two-period run of the boost_hold circuit at fast, 125 C, the worst pairs became 1.50 V (MLINKN), 1.46 V
+(MLINKP) and 1.46 V (MPROTECT), against 1.56, 1.57 and 1.44 V without the change, and both switches opened
+0.05 ns later. The input transmission gate and MPASSOFF stay at 1.43 V either way, so the row is still missed
+and stays in the pending list with 1.573 V.
+
+Runs: boost_hold, fast and slow, schematic; two-period boost_hold circuit, fast, 125 C, with and without the
+staged pull-down.
