@@ -29,7 +29,7 @@ from the `signoff sim` runs named in the README. The model and the layout are no
 | sampling edge to DONE, input within 0.5 LSB of the MSB threshold | 45.7 ns at -40 C, 47.0 ns at 125 C | slow, 1.08 V |
 | longest CLK-high time | 4.8 µs | fast, 125 C, boost within 0.2 V of VDD |
 | shortest CLK-low time that recharges the boost capacitor | 4.2 ns (7.2 ns slow, -40 C) | fast, 125 C |
-| START after the switch gate has fallen | 0.42 ns or more | every corner of sample_hold |
+| START after the switch gate has fallen | 0.37 ns or more | every corner of sample_hold |
 
 Codes are valid 1 ns after DONE rises and hold until CLK rises. A conversion that has not finished
 when CLK rises is abandoned and its undecided bits read 0. The boost capacitors charge while CLK is
@@ -40,7 +40,7 @@ low, so the first conversion after power-up is invalid.
 | parameter | value | condition |
 |---|---|---|
 | staircase error, 64 levels across ±0.95 V, after offset and gain | 0.49 to 0.75 LSB | every corner |
-| sampled-and-held SFDR, 63/128 of the sample rate | 69.9 dB | fast, 125 C (worst of six) |
+| sampled-and-held SFDR, 63/128 of the sample rate | 72.4 dB | fast, -40 C (worst of six) |
 | largest threshold difference between latches | 1.10 LSB | worst of 20 mismatch samples at each of typical, slow and fast |
 | power, VDD and VREF | 175 µW (151 µW slow, 227 µW fast) | typical, 10 MS/s; nothing draws static current |
 
@@ -48,8 +48,10 @@ low, so the first conversion after power-up is invalid.
 
 ## Known limits
 
-The off sampling switches leak into the plate that falls at the first step before the plates
-converge. At the fast corner and 125 C this moves the plates by 0.8 LSB during a conversion, with a
-sign that follows the first decision. At each sampling edge the protection device of each switch
-sees about 1.6 V for about 30 ps at the fast corner. The reference source resistance limits the MSB
-settling to 1.0 to 1.36 ns. These are listed as open items in `signoff/pending`.
+In hold the gates of the sampling switches and their dummies are taken below VSS by about 0.7 of
+VDD - VREF, so that the off switches leak little into the plate that falls at the first step. At
+the fast corner and 125 C the remaining droop during a conversion is 0.054 LSB. At each sampling
+edge the two devices that join each switch gate to its boost network see up to 1.57 V, above VDD
+for about 60 ps, at the fast corner, and 1.61 V at the slow corner against a 1.08 V supply. The
+reference source resistance limits the MSB settling to 1.0 to 1.36 ns. The open items are listed in
+`signoff/pending`.

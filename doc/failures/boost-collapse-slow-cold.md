@@ -2,7 +2,7 @@
 
 After the switch gate was split from the boosted node, boost_hold at the slow corner (ss, 1.08 V,
 -40 C) found the switch with a 1.0 V input never turned on: its gate stayed at 0.61 V and the boosted
-node at 1.07 V for the whole track phase, so the on-resistance and track-time figures were garbage.
+node at 1.07 V for the whole track phase, so the on-resistance and track-time figures meant nothing.
 The side with a 0 V input was normal.
 
 When PH rises, MPASSON must pull PASS down to the bottom plate so that MPASS joins GATE to the boosted

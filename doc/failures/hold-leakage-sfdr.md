@@ -16,4 +16,8 @@ conversion is given separately by boost_hold (droop_mv).
 
 The final sample_hold run at fast, 125 C gave 69.89 dB at 3 ns and 66.78 dB at 5 ns.
 
+Once the gates of the off switches and dummies were pulled below VSS in hold (see Off-switch leakage
+before the plates converge), sample_hold at fast, 125 C gave 74.64 dB at 3 ns and 74.59 dB at 5 ns, so the
+read time no longer matters.
+
 Runs: 32-sample sample_hold deck, fast at 125 C, read at 2, 3 and 5 ns, and sample_hold, fast at 125 C, schematic.
