@@ -195,7 +195,7 @@ T {UNDER at VSS in track and through the sampling edge; its gate follows UNDER i
 C {sg13g2_pr/cap_cmim.sym} 3200 0 0 0 {name=CKICK1 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3200 -30 0 0 {name=l92 sig_type=std_logic lab=KICK}
 C {devices/lab_pin.sym} 3200 30 0 0 {name=l93 sig_type=std_logic lab=UNDER}
-T {2 x 0.39 pF against about 0.2 pF on UNDER: the switch and dummy gates go about 80% of VDD - VREF below VSS in hold} 3260 -20 0 0 0.2 0.2 {}
+T {2 x 0.39 pF against about 0.2 pF on UNDER: the switch and dummy gates go about three quarters of VDD - VREF below VSS in hold} 3260 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3400 0 0 0 {name=CKICK2 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3400 -30 0 0 {name=l94 sig_type=std_logic lab=KICK}
 C {devices/lab_pin.sym} 3400 30 0 0 {name=l95 sig_type=std_logic lab=UNDER}
