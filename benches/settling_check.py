@@ -15,8 +15,7 @@ from foysar_run import BenchError
 sys.path.insert(0, str(run.ROOT))
 from tools import settling, waveform  # noqa: E402
 
-CLOCK_HIGH = 10e-9
-STRETCHED_CAP = "w=8e-6 l=8e-6"
+STRETCHED_CAP = "w=6e-6 l=6e-6"
 
 
 def subckt(text, name):
@@ -27,7 +26,8 @@ def subckt(text, name):
 
 
 def stretched(corner):
-    """foysar_slow: foysar whose ready cells have a delay capacitor of four times the area."""
+    """foysar_slow: foysar whose ready cells have a delay capacitor of 2.25 times the area, which
+    still lets a typical conversion finish before CLK rises."""
     ready = subckt(corner.netlist.read_text(), "ready")
     ready, count = re.subn(r"^(XCD RC VSS cap_cmim) w=\S+ l=\S+", rf"\1 {STRETCHED_CAP}", ready, flags=re.MULTILINE)
     if count != 1:
@@ -47,7 +47,7 @@ def main():
     for name, top, extra in (("built", "foysar", ""), ("stretched", "foysar_slow", stretched(corner))):
         path = corner.folder / name / "settling.sp"
         text = run.converter_deck(corner, run.SETTLING_LEVELS, path.with_name("waves.txt"), f"settling, {name}",
-                                  clock_high=CLOCK_HIGH, top=top, extra=extra)
+                                  top=top, extra=extra)
         decks.append((path, text))
     run.run_decks(decks)
     built, slow = (waveform.read(path.with_name("waves.txt")) for path, _ in decks)
