@@ -15,7 +15,7 @@ from foysar_run import BenchError
 sys.path.insert(0, str(run.ROOT))
 from tools import settling, waveform  # noqa: E402
 
-STRETCHED_CAP = "w=6e-6 l=6e-6"
+STRETCHED_CAP = "w=6.75e-6 l=6.75e-6"
 
 
 def subckt(text, name):

@@ -40,19 +40,21 @@ def test_settled_tail_has_no_error():
     assert error == 0.0 and exponential
 
 
-def test_a_tail_that_turns_back_is_charged_with_both_changes():
+def test_a_tail_that_turns_back_is_charged_with_three_times_its_last_change():
     time = np.array([0.0, 1e-9, 2e-9, 3e-9])
     values = np.array([0.0, 0.0, 0.1, 0.05])
     error, exponential = settling.tail_error(time, values, 3e-9, 1e-9)
     assert not exponential
     assert error == pytest.approx(0.15)
+    error, _ = settling.tail_error(time, -values, 3e-9, 1e-9)
+    assert error == pytest.approx(-0.15)
 
 
 def test_a_growing_tail_is_not_exponential():
     time = np.array([0.0, 1e-9, 2e-9, 3e-9])
     values = np.array([0.0, 0.0, 0.1, 0.3])
     error, exponential = settling.tail_error(time, values, 3e-9, 1e-9)
-    assert not exponential and error == pytest.approx(-0.3)
+    assert not exponential and error == pytest.approx(-0.9)
 
 
 def test_worst_keeps_sign_in_both_orders():

@@ -5,6 +5,9 @@ import math
 import numpy as np
 
 
+OVERSHOOT_MARGIN = 3.0
+
+
 class SettlingError(ValueError):
     pass
 
@@ -25,9 +28,9 @@ def tail_error(time, values, fire, spacing):
     """Values at `fire` less the level their exponential tail is heading for.
 
     Three samples, at fire - 2 spacing, fire - spacing and fire, give the tail's ratio over one
-    spacing (Aitken's extrapolation). A tail that grows or turns back is not exponential; it is
-    then charged with both of its last two changes, and reported as such.
-    Returns (error, exponential).
+    spacing (Aitken's extrapolation). A tail that turns back has overshot and is charged with three
+    times its last change; one that grows with three times both changes. Against plates given time
+    to settle, at typical, these bounds held at every enable. Returns (error, exponential).
     """
     time, values = _vectors(time, values)
     for value, name in ((fire, "fire"), (spacing, "spacing")):
@@ -41,10 +44,12 @@ def tail_error(time, values, fire, spacing):
     first, second = middle - early, late - middle
     if second == 0:
         return 0.0, True
-    if first != 0 and 0 < second / first < 1:
-        ratio = second / first
+    ratio = second / first if first != 0 else math.inf
+    if 0 < ratio < 1:
         return float(-second * ratio / (1 - ratio)), True
-    return float(-math.copysign(abs(first) + abs(second), second)), False
+    if ratio <= 0:
+        return float(-OVERSHOOT_MARGIN * second), False
+    return float(-math.copysign(OVERSHOOT_MARGIN * (abs(first) + abs(second)), second)), False
 
 
 def worst(errors):

@@ -47,10 +47,10 @@ C {sg13g2_pr/rppd.sym} 1680 0 0 0 {name=RD w=0.5e-6 l=100e-6 model=rppd body=VSS
 C {lab_pin.sym} 1680 -30 0 0 {name=p17 sig_type=std_logic lab=R1}
 C {lab_pin.sym} 1680 30 0 0 {name=p18 sig_type=std_logic lab=RC}
 T {about 52 kohm} 1720 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 0 0 0 {name=CD model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 0 0 0 {name=CD model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -30 0 0 {name=p19 sig_type=std_logic lab=RC}
 C {lab_pin.sym} 2100 30 0 0 {name=p20 sig_type=std_logic lab=VSS}
-T {about 25 fF: rc of about 1.3 ns, spread set by the resistor and cap corners} 2140 40 0 0 0.2 0.2 {}
+T {about 31 fF: rc of about 1.7 ns at fast, so the msb step has settled when the next latch fires; spread set by the resistor and cap corners} 2140 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MD2N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
