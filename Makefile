@@ -8,14 +8,34 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 STAIRCASE_LOG := build/signoff/foysar.sim.staircase_schematic/spec/staircase_schematic/typical/command.log
 
-.PHONY: all setup netlists test signoff check staircase plots clean
+.PHONY: all setup netlists layout test signoff check staircase plots clean
 
 all: netlists
 
 setup:
 	bash tools/setup.sh
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/quantizer.spice
+
+# the equaliser is added to the preamplifier until its schematic carries it
+EQUALISER := XMEQ XP PRE XN VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+# the drawn quantizer's schematic: its subckt without the estimated wire loads, and its leaf cells
+build/netlist/quantizer.spice: spice/quantizer.spice build/netlist/preamp.spice build/netlist/latch.spice build/netlist/ready.spice
+	sed -e '/^x[a-z0-9]*_w /d' -e '/^\.include spice\/wires/d' spice/quantizer.spice >$@
+	if grep -q '^XMEQ ' build/netlist/preamp.spice; then cat build/netlist/preamp.spice; \
+	else sed '/^\.ends/i $(EQUALISER)' build/netlist/preamp.spice; fi >>$@
+	cat build/netlist/latch.spice build/netlist/ready.spice >>$@
+
+layout: build/layout/quantizer.gds
+
+# Magic leaves EXTBlock out of the rppd, so it is added to the GDS afterwards
+build/layout/quantizer.gds: layout/quantizer.tcl layout/extblock.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/quantizer.tcl </dev/null >build/layout/magic.log 2>&1 \
+	|| { tail -20 build/layout/magic.log; exit 1; }
+	@grep -q '^quantizer:' build/layout/magic.log || { grep -i -A5 error build/layout/magic.log; exit 1; }
+	$${PYTHON_EXE:-python3} layout/extblock.py $@
 
 # xschem writes the top level as a commented subckt with a closing .end; the benches need a plain subckt
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc
