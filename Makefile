@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 STAIRCASE_LOG := build/signoff/foysar.sim.staircase_schematic/spec/staircase_schematic/typical/command.log
 
-.PHONY: all setup netlists layout test signoff check staircase plots clean
+.PHONY: all setup netlists layout layout-plot test signoff check staircase plots clean
 
 all: netlists
 
@@ -36,6 +36,10 @@ build/layout/quantizer.gds: layout/quantizer.tcl layout/extblock.py
 	|| { tail -20 build/layout/magic.log; exit 1; }
 	@grep -q '^quantizer:' build/layout/magic.log || { grep -i -A5 error build/layout/magic.log; exit 1; }
 	$${PYTHON_EXE:-python3} layout/extblock.py $@
+
+# doc/quantizer_layout.png: the preamplifier, latch 1 and ready cell 1
+layout-plot: build/layout/quantizer.gds
+	$${PYTHON_EXE:-python3} tools/plot_layout.py $< doc/quantizer_layout.png --width 1000 --height 500 --window 0 0 130 66
 
 # xschem writes the top level as a commented subckt with a closing .end; the benches need a plain subckt
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc

@@ -196,13 +196,15 @@ proc place {kind w l nf inst x y} {
 
 # one cell: rows of devices from the bottom up, each row with a channel of Metal3 tracks below and
 # above it. Metal2 stubs take drain, source, gate and bulk to their tracks, and Metal4 trunks join a
-# net's tracks across channels. A port's trunk runs over the whole cell height, so the level above
-# reaches it on Metal5 at any height.
+# net's tracks across channels. A port's trunk also reaches the height of its Metal5 bus.
 #
 # A row is a kind (nmos, pmos or passive) and a list of {inst size_key parts nf drain gate source}.
 # NMOS gates face up and PMOS gates face down, so the gates of a row share one channel.
-proc build_cell {cell rows ports trunk_order} {
-    global size device_gap track_pitch trunk_pitch channel_edge cellinfo
+#
+# The two matched nets get tracks of equal extent with an empty track on each side, and trunks of
+# equal length over the middle of their devices.
+proc build_cell {cell rows ports trunk_order {matched {}}} {
+    global size device_gap track_pitch trunk_pitch channel_edge cellinfo bus_y
     set terminals {}
     set placements {}
     set row_heights {}
@@ -296,24 +298,38 @@ proc build_cell {cell rows ports trunk_order} {
         }
     }
 
+    # track order in each channel, "-" being an empty track
+    foreach channel [array names channel_nets] {
+        set nets [lsort $channel_nets($channel)]
+        set first {}
+        foreach net $matched {
+            if {[lsearch -exact $nets $net] >= 0} {
+                lappend first - $net
+                set nets [lsearch -all -inline -not -exact $nets $net]
+            }
+        }
+        if {$first ne {}} { lappend first - }
+        set channel_nets($channel) [concat $first $nets]
+    }
+
     # vertical placement
     set y 0.0
     array set track_y {}
     set row_base {}
     for {set r 0} {$r < $row_count} {incr r} {
-        set nets [expr {[info exists channel_nets($r.lo)] ? [lsort $channel_nets($r.lo)] : {}}]
+        set nets [expr {[info exists channel_nets($r.lo)] ? $channel_nets($r.lo) : {}}]
         set base [expr {$y + 0.5 + max(0, [llength $nets] - 1) * $track_pitch + $channel_edge}]
         set k 0
         foreach net $nets {
-            set track_y($r.lo.$net) [expr {$base - $channel_edge - $k * $track_pitch}]
+            if {$net ne "-"} { set track_y($r.lo.$net) [expr {$base - $channel_edge - $k * $track_pitch}] }
             incr k
         }
         lappend row_base $base
         set top [expr {$base + [lindex $row_heights $r]}]
-        set nets [expr {[info exists channel_nets($r.hi)] ? [lsort $channel_nets($r.hi)] : {}}]
+        set nets [expr {[info exists channel_nets($r.hi)] ? $channel_nets($r.hi) : {}}]
         set k 0
         foreach net $nets {
-            set track_y($r.hi.$net) [expr {$top + $channel_edge + $k * $track_pitch}]
+            if {$net ne "-"} { set track_y($r.hi.$net) [expr {$top + $channel_edge + $k * $track_pitch}] }
             incr k
         }
         set y [expr {$top + $channel_edge + max(0, [llength $nets] - 1) * $track_pitch + 0.5}]
@@ -328,7 +344,7 @@ proc build_cell {cell rows ports trunk_order} {
     }
     set trunk_nets $trunk_order
     foreach net [lsort [array names net_tracks]] {
-        if {[lsearch -exact $trunk_nets $net] < 0 &&
+        if {[lsearch -exact $trunk_nets $net] < 0 && [lsearch -exact $matched $net] < 0 &&
             ([llength $net_tracks($net)] > 1 || [lsearch -exact $ports $net] >= 0)} {
             lappend trunk_nets $net
         }
@@ -341,6 +357,19 @@ proc build_cell {cell rows ports trunk_order} {
         set x [expr {$x + $trunk_pitch}]
     }
     set left [expr {$x + 0.5}]
+    if {$matched ne {}} {
+        set xs {}
+        foreach terminal $terminals {
+            if {[lsearch -exact $matched [lindex $terminal 0]] >= 0} { lappend xs [lindex $terminal 1] }
+        }
+        set middle [expr {$left + ([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+        set k 0
+        foreach net $matched {
+            set trunk_x($net) [expr {$middle + ($k - 0.5) * 2 * $trunk_pitch}]
+            set cellinfo($cell.trunk.$net) $trunk_x($net)
+            incr k
+        }
+    }
 
     load $cell
 
@@ -446,6 +475,12 @@ proc build_cell {cell rows ports trunk_order} {
         lassign [split $name .] r side net
         set xs $track_x($name)
         if {[info exists trunk_x($net)]} { lappend xs {*}$trunk_x($net) }
+        if {[lsearch -exact $matched $net] >= 0} {
+            foreach other $matched {
+                if {[info exists track_x($r.$side.$other)]} { lappend xs {*}$track_x($r.$side.$other) }
+                lappend xs {*}$trunk_x($other)
+            }
+        }
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
         set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.25, $x1 + 1.0)}]
         set yt $track_y($name)
@@ -455,16 +490,20 @@ proc build_cell {cell rows ports trunk_order} {
         }
     }
 
-    # trunks
+    # trunks, from the tracks to the bus height
+    array set trunk_span {}
     foreach net [array names trunk_x] {
-        if {[lsearch -exact $ports $net] >= 0} {
-            set y1 0.0
-            set y2 $cell_height
-        } else {
-            set ys [lmap name $net_tracks($net) {set track_y($name)}]
-            set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
-            set y2 [expr {max([tcl::mathfunc::max {*}$ys] + 0.15, $y1 + 1.0)}]
-        }
+        set ys [lmap name $net_tracks($net) {set track_y($name)}]
+        if {[lsearch -exact $ports $net] >= 0} { lappend ys {*}$bus_y($net) }
+        set trunk_span($net) [list [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]]
+    }
+    if {$matched ne {}} {
+        set ys [concat {*}[lmap net $matched {set trunk_span($net)}]]
+        foreach net $matched { set trunk_span($net) [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]] }
+    }
+    foreach net [array names trunk_x] {
+        lassign $trunk_span($net) y1 y2
+        set y2 [expr {max($y2, $y1 + 1.0)}]
         foreach x $trunk_x($net) {
             rect metal4 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
         }
@@ -474,9 +513,23 @@ proc build_cell {cell rows ports trunk_order} {
     set cellinfo($cell.width) [expr {$left + [tcl::mathfunc::max {*}$row_extents]}]
     set cellinfo($cell.height) $cell_height
     set cellinfo($cell.top_free) [expr {[lindex $rows end 0] eq "passive" ? [lindex $row_base end] - 2.0 : $cell_height}]
+    puts "$cell: [snap $cellinfo($cell.width)] x [snap $cell_height] um"
 }
 
-# latch: input pair interdigitated in the middle of the lower row
+# Metal5 bus heights of the assembly, which the port trunks of every cell reach. The buses lie 1.6 um
+# apart, so that the shields and neighbours add little to the load of XP, XN and IDLE.
+set bus_pitch 1.8
+set y 2.0
+foreach name {VSS XP VSS XN VSS VDD RST IDLE EN RDYB} {
+    lappend bus_y($name) $y
+    set y [expr {$y + $bus_pitch}]
+}
+set pin_y [expr {$y + 0.6}]
+foreach name {START ENOUT} { set bus_y($name) $bus_y(EN) }
+set bus_y(NEXT) [list $bus_y(EN) [lindex $bus_y(VSS) 0]]
+foreach name {P N D READY TOPP TOPN} { set bus_y($name) $pin_y }
+
+# latch: input pair interdigitated in the lower row
 build_cell latch {
     {nmos {
         {XMH1 XMH1 1 1 A B H}
@@ -527,29 +580,29 @@ build_cell latch {
         {XMODNP XMODNP 1 1 DN A VDD}
         {XMONP XMONP 1 1 N A VDD}
     }}
-} {XP XN EN RST P N D RDYB VDD VSS} {VSS XP VSS XN VSS VDD RST EN RDYB P N D}
+} {XP XN EN RST P N D RDYB VDD VSS} {VSS VDD RST EN RDYB P N D} {XP XN}
 
 # ready cell: delay resistor and capacitor above the gates
 build_cell ready {
     {nmos {
+        {XMK1 XMK1 1 1 IDLE EN K}
+        {XMK2 XMK2 1 1 K RDYB VSS}
+        {XME2 XME2 1 1 ENOUT RST VSS}
+        {XME1 XME1 1 1 ENOUT R3 VSS}
         {XMAN XMAN 1 1 READY RDYB VSS}
         {XMD1N XMD1N 1 1 R1 READY VSS}
         {XMD2N XMD2N 1 1 R2 RC VSS}
         {XMD3N XMD3N 1 1 R3 R2 VSS}
-        {XME1 XME1 1 1 ENOUT R3 VSS}
-        {XME2 XME2 1 1 ENOUT RST VSS}
-        {XMK1 XMK1 1 1 IDLE EN K}
-        {XMK2 XMK2 1 1 K RDYB VSS}
     }}
     {pmos {
+        {XMU1 XMU1 1 1 IDLE RDYB U}
+        {XMU2 XMU2 1 1 U NEXT VDD}
+        {XME3 XME3 1 1 E RST VDD}
+        {XME4 XME4 1 1 ENOUT R3 E}
         {XMAP XMAP 1 1 READY RDYB VDD}
         {XMD1P XMD1P 1 1 R1 READY VDD}
         {XMD2P XMD2P 1 1 R2 RC VDD}
         {XMD3P XMD3P 1 1 R3 R2 VDD}
-        {XME3 XME3 1 1 E RST VDD}
-        {XME4 XME4 1 1 ENOUT R3 E}
-        {XMU1 XMU1 1 1 IDLE RDYB U}
-        {XMU2 XMU2 1 1 U NEXT VDD}
     }}
     {passive {
         {XRD XRD 1 1 R1 RC {}}
@@ -588,7 +641,7 @@ build_cell preamp {
         {XMP1b XMP1 2 3 XP TOPP TAIL}
         {XMDUM4 dummy 1 1 VDD VDD VDD}
     }}
-} {TOPP TOPN START IDLE XP XN VDD VSS} {VSS XP VSS XN VSS VDD START IDLE TOPP TOPN}
+} {TOPP TOPN START IDLE XP XN VDD VSS} {VSS VDD START IDLE TOPP TOPN} {XP XN}
 
 # assembly: the preamplifier, then latch k and ready cell k side by side, all cells on one baseline.
 # Metal5 buses cross the cells and drop to the port trunks. XP and XN each run between two VSS
@@ -625,14 +678,8 @@ proc trunks {inst cell net} {
     return [lmap x $cellinfo($cell.trunk.$net) {expr {$origin($inst) + $x}}]
 }
 
-# bus heights, clear of the ready cell's capacitor
-set bus_names {VSS0 XP VSS1 XN VSS2 VDD RST IDLE EN RDYB - PIN}
-set bus_base 2.0
-foreach name $bus_names {
-    set bus($name) [expr {$bus_base + [llength [array names bus]] * $bus_pitch}]
-}
 set free [tcl::mathfunc::min $cellinfo(latch.top_free) $cellinfo(ready.top_free) $cellinfo(preamp.top_free)]
-if {$bus(PIN) + 1.0 > $free} { error "buses reach [expr {$bus(PIN) + 1.0}] um, cells are free to $free um" }
+if {$pin_y + 1.0 > $free} { error "buses reach [expr {$pin_y + 1.0}] um, cells are free to $free um" }
 
 proc bus {y xs {name ""} {is_port 0}} {
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
@@ -648,53 +695,54 @@ proc pin {name x y} {
     label_at $name metal5 $x $y 1
 }
 
-# supplies and shields
-foreach supply {VSS0 VSS1 VSS2 VDD} {
-    set net [string range $supply 0 2]
-    set xs {}
-    foreach column $columns {
-        lassign $column cell inst
-        lappend xs {*}[trunks $inst $cell $net]
+# supplies, and the shields of XP and XN
+foreach net {VSS VDD} {
+    foreach y $bus_y($net) {
+        set xs {}
+        foreach column $columns {
+            lassign $column cell inst
+            lappend xs {*}[trunks $inst $cell $net]
+        }
+        if {$net eq "VSS" && $y == [lindex $bus_y(VSS) 0]} { lappend xs {*}[trunks xr10 ready NEXT] }
+        bus $y $xs [expr {$y == [lindex $bus_y($net) end] ? $net : ""}] 1
     }
-    if {$net eq "VSS"} { lappend xs {*}[trunks xr10 ready NEXT] }
-    bus $bus($supply) $xs [expr {$supply eq "VSS1" || $supply eq "VDD" ? $net : ""}] 1
 }
 
 # preamplifier outputs to every latch, reset and idle
 foreach net {XP XN} {
     set xs [trunks xpre preamp $net]
     for {set k 1} {$k <= 10} {incr k} { lappend xs {*}[trunks xl$k latch $net] }
-    bus $bus($net) $xs $net
+    bus $bus_y($net) $xs $net
 }
 set xs {}
 for {set k 1} {$k <= 10} {incr k} { lappend xs {*}[trunks xl$k latch RST] {*}[trunks xr$k ready RST] }
-bus $bus(RST) $xs RST 1
+bus $bus_y(RST) $xs RST 1
 set xs [trunks xpre preamp IDLE]
 for {set k 1} {$k <= 10} {incr k} { lappend xs {*}[trunks xr$k ready IDLE] }
-bus $bus(IDLE) $xs IDLE
+bus $bus_y(IDLE) $xs IDLE
 
 # enable chain: START, then EN2 to EN10 from each ready cell to the next latch and ready cell
-bus $bus(EN) [concat [trunks xpre preamp START] [trunks xl1 latch EN] [trunks xr1 ready EN]] START 1
+bus $bus_y(EN) [concat [trunks xpre preamp START] [trunks xl1 latch EN] [trunks xr1 ready EN]] START 1
 for {set k 1} {$k < 10} {incr k} {
     set next [expr {$k + 1}]
-    bus $bus(EN) [concat [trunks xr$k ready NEXT] [trunks xr$k ready ENOUT] \
+    bus $bus_y(EN) [concat [trunks xr$k ready NEXT] [trunks xr$k ready ENOUT] \
         [trunks xl$next latch EN] [trunks xr$next ready EN]] EN$next
 }
 for {set k 1} {$k <= 10} {incr k} {
-    bus $bus(RDYB) [concat [trunks xl$k latch RDYB] [trunks xr$k ready RDYB]] RDYB$k
+    bus $bus_y(RDYB) [concat [trunks xl$k latch RDYB] [trunks xr$k ready RDYB]] RDYB$k
 }
 
 # pins
-pin TOPP [trunks xpre preamp TOPP] $bus(PIN)
-pin TOPN [trunks xpre preamp TOPN] $bus(PIN)
+pin TOPP [trunks xpre preamp TOPP] $pin_y
+pin TOPN [trunks xpre preamp TOPN] $pin_y
 for {set k 1} {$k <= 10} {incr k} {
     if {$k < 10} {
-        pin P$k [trunks xl$k latch P] $bus(PIN)
-        pin N$k [trunks xl$k latch N] $bus(PIN)
+        pin P$k [trunks xl$k latch P] $pin_y
+        pin N$k [trunks xl$k latch N] $pin_y
     }
-    pin D[expr {10 - $k}] [trunks xl$k latch D] $bus(PIN)
+    pin D[expr {10 - $k}] [trunks xl$k latch D] $pin_y
 }
-pin DONE [trunks xr10 ready READY] $bus(PIN)
+pin DONE [trunks xr10 ready READY] $pin_y
 
 puts "quantizer: [snap $x] x [snap [tcl::mathfunc::max $cellinfo(latch.height) $cellinfo(ready.height) $cellinfo(preamp.height)]] um"
 file mkdir [file dirname $gds_file]

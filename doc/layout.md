@@ -1,0 +1,79 @@
+# Quantizer layout
+
+The quantizer (preamplifier, ten latches and ten ready cells) is drawn by one Magic Tcl script,
+layout/quantizer.tcl, from the kit's device generators. The DAC drivers and the rest of the
+converter stay schematic. `make layout` runs the script in batch and writes
+build/layout/quantizer.gds, and `make layout-plot` draws doc/quantizer_layout.png from it.
+
+![preamplifier, latch 1 and ready cell 1](quantizer_layout.png)
+
+## Floorplan
+
+The cells stand in one row on a common baseline: the preamplifier, then latch k and ready cell k
+side by side for k from 1 to 10. Metal5 buses cross the row near its bottom edge and drop through
+Via4 to the cells' port trunks.
+
+| cell | copies | size (µm) | rows |
+|---|---|---|---|
+| preamp | 1 | 31.4 × 70.5 | NMOS (resets, cross pair, equaliser, IDLE buffer), PMOS (tail, START and IDLE buffer), two PMOS rows of the input pair |
+| latch | 10 | 44.3 × 53.0 | two NMOS, two PMOS |
+| ready | 10 | 30.4 × 41.3 | NMOS, PMOS, delay resistor and capacitor |
+| quantizer | 1 | 768.0 × 70.5 | all of the above |
+
+## Wiring
+
+Every cell is built from rows of generated devices, each with its own guard ring. NMOS gates face up
+and PMOS gates face down, and each row has a channel of Metal3 tracks below and above it. Metal2
+stubs take each drain, source, gate and bulk rail to a track of its net, and Metal4 trunks join the
+tracks of one net across channels. A port's trunk also reaches the height of its bus.
+
+| layer | use |
+|---|---|
+| Metal1 | device contacts, and the bulk rail along the guard rings of each row |
+| Metal2 | vertical stubs from the devices into the channels, resistor links |
+| Metal3 | horizontal tracks in the channels, one per net |
+| Metal4 | vertical trunks, one per net and cell, and the capacitor's drops |
+| Metal5 | buses and pins of the assembly, and the capacitor's bottom plate |
+| TopMetal1 | the capacitor's top plate and its lead to Via4 |
+
+The buses, from the bottom up, are VSS, XP, VSS, XN, VSS, VDD, RST, IDLE, the enable chain (START,
+EN2 to EN10), RDYB1 to RDYB10 and the pins, 1.8 µm apart. Every port is labelled on Metal5 in the top
+cell. The bench's probes XP, XN, IDLE, EN2 to EN10 and RDYB1 to RDYB10 are labelled there too.
+
+## Matching
+
+The input pair XMP1 and XMP2 is a two-by-two common centroid of 30 µm units (three fingers of
+10 µm), A B in one row and B A in the row above, with a shorted 10 µm dummy at each end of both
+rows. The cross pair XMC1 and XMC2 is interleaved A B B A in 6 µm units. Each latch's input pair
+XMI1 and XMI2 is interleaved A B B A in 1 µm units.
+
+XP and XN run between VSS shields on Metal5, and the preamplifier and every latch meet them with the
+same trunk arrangement, so both buses have equal length and equal neighbours. Inside the
+preamplifier and each latch, the two nets' tracks have equal extent with an empty track on each side,
+and their trunks have equal length over the middle of their devices.
+
+## Kit workarounds
+
+| item | reason |
+|---|---|
+| every MOS device is generated with set_y_to_guard 0.55 | with one gate contact the guard ring's pSD comes within 0.3 µm of the gate |
+| devices under 0.7 µm wide or with l of 0.5 µm or more are generated without vias, and the script adds Via1 beside their contacts | the generator's vias there break the Metal1 and Metal2 spacing rules |
+| the 100 µm rppd is ten straight 10 µm segments in series | the generator's snake fails the Rppd rules at its last bend |
+| layout/extblock.py adds EXTBlock (111/0) over each group of rppd segments | Magic does not write it |
+| the capacitor's top plate is led out on TopMetal1 to a Via5 and Via4 stack | its bottom plate covers the Metal5 under it |
+
+The ten rppd segments are extracted as ten devices, each with its own contact resistance, where the
+schematic has one. LVS merges them.
+
+## Equaliser
+
+The preamplifier carries the NMOS equaliser XMEQ between XP and XN, gate on PRE, w=2 µm and
+l=0.13 µm. Until the preamplifier's schematic carries it, the build adds the same device to the
+schematic netlist used for LVS and simulation (EQUALISER in the Makefile), and both that line and
+size(preamp.XMEQ) in the script must change together.
+
+## Sign-off
+
+signoff/quantizer.toml signs the quantizer off alone, on the corners of the converter. Its schematic,
+build/netlist/quantizer.spice, is made by `make netlists` from spice/quantizer.spice without the
+estimated wire loads, followed by the preamplifier, latch and ready netlists.
