@@ -82,10 +82,10 @@ array set size {
 set resistor_segments 10
 
 # drawing pitches
-set device_gap 0.4
+set device_gap 0.1
 set track_pitch 0.45
 set trunk_pitch 0.5
-set channel_edge 0.7
+set channel_edge 0.45
 set bus_pitch 0.6
 
 set gds_file [expr {[info exists env(QUANTIZER_GDS)] ? $env(QUANTIZER_GDS) : "build/layout/quantizer.gds"}]
@@ -201,8 +201,8 @@ proc place {kind w l nf inst x y} {
 # A row is a kind (nmos, pmos or passive) and a list of {inst size_key parts nf drain gate source}.
 # NMOS gates face up and PMOS gates face down, so the gates of a row share one channel.
 #
-# The two matched nets get tracks of equal extent with an empty track on each side, and trunks of
-# equal length over the middle of their devices.
+# The two matched nets get tracks of equal extent between VSS shields, and trunks of equal length over
+# the middle of their devices with no other trunk near.
 proc build_cell {cell rows ports trunk_order {matched {}}} {
     global size device_gap track_pitch trunk_pitch channel_edge cellinfo bus_y
     set terminals {}
@@ -289,27 +289,129 @@ proc build_cell {cell rows ports trunk_order {matched {}}} {
     }
     set row_count $r
 
-    # one track per net in each channel
+    # channels and their nets; a channel's index grows upwards, and the buses lie below index 0
     array set channel_nets {}
+    array set net_channels {}
+    array set stub_x {}
     foreach terminal $terminals {
         lassign $terminal net tx ty r side
+        set index [expr {2 * $r + ($side eq "hi")}]
         if {![info exists channel_nets($r.$side)] || [lsearch -exact $channel_nets($r.$side) $net] < 0} {
             lappend channel_nets($r.$side) $net
+            lappend net_channels($net) $index
         }
+        lappend stub_x($r.$side.$net) $tx
+        lappend stub_x($net) $tx
     }
 
-    # track order in each channel, "-" being an empty track
-    foreach channel [array names channel_nets] {
-        set nets [lsort $channel_nets($channel)]
-        set first {}
+    # trunks: the given order at the left end, the matched pair over its devices, every other one
+    # over the middle of its own stubs where no other trunk runs at the same height
+    set occupied {}
+    set x 0.5
+    array set trunk_x {}
+    foreach net $trunk_order {
+        set trunk_x($net) $x
+        lappend occupied [list $x -1 [tcl::mathfunc::max {*}$net_channels($net)]]
+        set x [expr {$x + $trunk_pitch}]
+    }
+    set left [expr {max($x + 0.5, 1.5)}]
+    foreach terminal $terminals {
+        lassign $terminal net tx ty r side layer
+        if {$layer eq "metal4"} { lappend occupied [list [expr {$tx + $left}] [expr {2 * $r}] [expr {2 * $r + 1}]] }
+    }
+    if {$matched ne {}} {
+        set xs [concat {*}[lmap net $matched {set stub_x($net)}]]
+        set middle [expr {$left + ([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+        set top [tcl::mathfunc::max {*}[concat {*}[lmap net $matched {set net_channels($net)}]]]
+        set k 0
         foreach net $matched {
-            if {[lsearch -exact $nets $net] >= 0} {
-                lappend first - $net
-                set nets [lsearch -all -inline -not -exact $nets $net]
+            set trunk_x($net) [snap [expr {$middle + ($k - 0.5) * 2 * $trunk_pitch}]]
+            # no other trunk within 3 um, so that both see the same neighbours
+            for {set offset -2.5} {$offset <= 2.5} {set offset [expr {$offset + 0.5}]} {
+                lappend occupied [list [expr {$trunk_x($net) + $offset}] -1 $top]
             }
+            incr k
         }
-        if {$first ne {}} { lappend first - }
-        set channel_nets($channel) [concat $first $nets]
+    }
+    set free_nets {}
+    foreach net [array names net_channels] {
+        if {[info exists trunk_x($net)]} continue
+        set is_port [expr {[lsearch -exact $ports $net] >= 0}]
+        if {[llength $net_channels($net)] < 2 && !$is_port} continue
+        set low [expr {$is_port ? -1 : [tcl::mathfunc::min {*}$net_channels($net)]}]
+        set high [tcl::mathfunc::max {*}$net_channels($net)]
+        lappend free_nets [list $net $low $high]
+    }
+    foreach entry [lsort -integer -decreasing -command {apply {{a b} {
+            expr {([lindex $a 2] - [lindex $a 1]) - ([lindex $b 2] - [lindex $b 1])}}}} $free_nets] {
+        lassign $entry net low high
+        set xs $stub_x($net)
+        set desired [expr {$left + ([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+        set desired [expr {round($desired / $trunk_pitch) * $trunk_pitch}]
+        for {set step 0} {1} {incr step} {
+            set x [expr {$desired + ($step % 2 == 0 ? 1 : -1) * (($step + 1) / 2) * $trunk_pitch}]
+            if {$x < 0.5} continue
+            set clear 1
+            foreach other $occupied {
+                lassign $other ox olow ohigh
+                if {abs($x - $ox) < $trunk_pitch - 0.001 && $low <= $ohigh && $olow <= $high} {
+                    set clear 0
+                    break
+                }
+            }
+            if {$clear} break
+        }
+        set trunk_x($net) $x
+        lappend occupied [list $x $low $high]
+    }
+    foreach net [array names trunk_x] { set cellinfo($cell.trunk.$net) $trunk_x($net) }
+
+    # tracks: the matched pair first, each between two VSS shields, then the rest packed from the left
+    array set track_span {}
+    array set track_slot {}
+    array set slot_count {}
+    foreach channel [array names channel_nets] {
+        set nets $channel_nets($channel)
+        set intervals {}
+        foreach net $nets {
+            set xs [lmap x $stub_x($channel.$net) {expr {$x + $left}}]
+            if {[info exists trunk_x($net)]} { lappend xs $trunk_x($net) }
+            if {[lsearch -exact $matched $net] >= 0} {
+                foreach other $matched {
+                    if {[info exists stub_x($channel.$other)]} {
+                        lappend xs {*}[lmap x $stub_x($channel.$other) {expr {$x + $left}}]
+                    }
+                    lappend xs $trunk_x($other)
+                }
+            }
+            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
+            set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.25, $x1 + 1.0)}]
+            set track_span($channel.$net) [list $x1 $x2]
+            if {[lsearch -exact $matched $net] < 0} { lappend intervals [list $net $x1 $x2] }
+        }
+        set ends {}
+        if {[llength [lmap net $matched {expr {[lsearch -exact $nets $net] >= 0 ? $net : [continue]}}]] > 0} {
+            set k 1
+            foreach net $matched {
+                set track_slot($channel.$net) $k
+                incr k 2
+            }
+            set ends [lrepeat $k 1e9]
+            set shields($channel) {0 2 4}
+        }
+        foreach interval [lsort -real -index 1 $intervals] {
+            lassign $interval net x1 x2
+            set slot [llength $ends]
+            for {set k 0} {$k < [llength $ends]} {incr k} {
+                if {[lindex $ends $k] + 0.3 <= $x1} {
+                    set slot $k
+                    break
+                }
+            }
+            if {$slot == [llength $ends]} { lappend ends $x2 } else { lset ends $slot $x2 }
+            set track_slot($channel.$net) $slot
+        }
+        set slot_count($channel) [llength $ends]
     }
 
     # vertical placement
@@ -317,58 +419,26 @@ proc build_cell {cell rows ports trunk_order {matched {}}} {
     array set track_y {}
     set row_base {}
     for {set r 0} {$r < $row_count} {incr r} {
-        set nets [expr {[info exists channel_nets($r.lo)] ? $channel_nets($r.lo) : {}}]
-        set base [expr {$y + 0.5 + max(0, [llength $nets] - 1) * $track_pitch + $channel_edge}]
-        set k 0
-        foreach net $nets {
-            if {$net ne "-"} { set track_y($r.lo.$net) [expr {$base - $channel_edge - $k * $track_pitch}] }
-            incr k
-        }
+        set count [expr {[info exists slot_count($r.lo)] ? $slot_count($r.lo) : 0}]
+        set base [expr {$y + 0.3 + max(0, $count - 1) * $track_pitch + $channel_edge}]
         lappend row_base $base
         set top [expr {$base + [lindex $row_heights $r]}]
-        set nets [expr {[info exists channel_nets($r.hi)] ? $channel_nets($r.hi) : {}}]
-        set k 0
-        foreach net $nets {
-            if {$net ne "-"} { set track_y($r.hi.$net) [expr {$top + $channel_edge + $k * $track_pitch}] }
-            incr k
+        set channel_origin($r.lo) [list [expr {$base - $channel_edge}] -1]
+        set channel_origin($r.hi) [list [expr {$top + $channel_edge}] 1]
+        foreach name [array names track_slot $r.lo.*] {
+            set track_y($name) [expr {$base - $channel_edge - $track_slot($name) * $track_pitch}]
         }
-        set y [expr {$top + $channel_edge + max(0, [llength $nets] - 1) * $track_pitch + 0.5}]
+        foreach name [array names track_slot $r.hi.*] {
+            set track_y($name) [expr {$top + $channel_edge + $track_slot($name) * $track_pitch}]
+        }
+        set count [expr {[info exists slot_count($r.hi)] ? $slot_count($r.hi) : 0}]
+        set y [expr {$top + $channel_edge + max(0, $count - 1) * $track_pitch + 0.3}]
     }
     set cell_height $y
-
-    # trunks: the given order first, then every other port or net that spans channels
     array set net_tracks {}
     foreach name [array names track_y] {
         lassign [split $name .] r side net
         lappend net_tracks($net) $name
-    }
-    set trunk_nets $trunk_order
-    foreach net [lsort [array names net_tracks]] {
-        if {[lsearch -exact $trunk_nets $net] < 0 && [lsearch -exact $matched $net] < 0 &&
-            ([llength $net_tracks($net)] > 1 || [lsearch -exact $ports $net] >= 0)} {
-            lappend trunk_nets $net
-        }
-    }
-    array set trunk_x {}
-    set x 0.5
-    foreach net $trunk_nets {
-        lappend trunk_x($net) $x
-        set cellinfo($cell.trunk.$net) $trunk_x($net)
-        set x [expr {$x + $trunk_pitch}]
-    }
-    set left [expr {$x + 0.5}]
-    if {$matched ne {}} {
-        set xs {}
-        foreach terminal $terminals {
-            if {[lsearch -exact $matched [lindex $terminal 0]] >= 0} { lappend xs [lindex $terminal 1] }
-        }
-        set middle [expr {$left + ([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
-        set k 0
-        foreach net $matched {
-            set trunk_x($net) [expr {$middle + ($k - 0.5) * 2 * $trunk_pitch}]
-            set cellinfo($cell.trunk.$net) $trunk_x($net)
-            incr k
-        }
     }
 
     load $cell
@@ -464,7 +534,7 @@ proc build_cell {cell rows ports trunk_order {matched {}}} {
             }
             via via2 $x $yt
         } else {
-            rect metal4 [expr {$x - 0.1}] [expr {$yt - 0.6}] [expr {$x + 0.1}] [expr {$y0 + 0.15}]
+            rect metal4 [expr {$x - 0.1}] [expr {min($yt, $y0) - 0.4}] [expr {$x + 0.1}] [expr {max($yt, $y0) + 0.4}]
             via via3 $x $yt
         }
         lappend track_x($r.$side.$net) $x
@@ -473,20 +543,24 @@ proc build_cell {cell rows ports trunk_order {matched {}}} {
     # tracks
     foreach name [array names track_y] {
         lassign [split $name .] r side net
-        set xs $track_x($name)
-        if {[info exists trunk_x($net)]} { lappend xs {*}$trunk_x($net) }
-        if {[lsearch -exact $matched $net] >= 0} {
-            foreach other $matched {
-                if {[info exists track_x($r.$side.$other)]} { lappend xs {*}$track_x($r.$side.$other) }
-                lappend xs {*}$trunk_x($other)
-            }
-        }
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
-        set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.25, $x1 + 1.0)}]
+        lassign $track_span($name) x1 x2
         set yt $track_y($name)
         rect metal3 $x1 [expr {$yt - 0.1}] $x2 [expr {$yt + 0.1}]
-        if {[info exists trunk_x($net)]} {
-            foreach x $trunk_x($net) { via via3 $x $yt }
+        if {[info exists trunk_x($net)]} { via via3 $trunk_x($net) $yt }
+    }
+
+    # VSS shields on both sides of the matched tracks, as long as they are and tied to the VSS trunk
+    set shield_y {}
+    foreach channel [array names shields] {
+        lassign $channel_origin($channel) origin direction
+        lassign $track_span($channel.[lindex $matched 0]) x1 x2
+        set x1 [expr {min($x1, $trunk_x(VSS) - 0.25)}]
+        set x2 [expr {max($x2, $trunk_x(VSS) + 0.25)}]
+        foreach slot $shields($channel) {
+            set yt [expr {$origin + $direction * $slot * $track_pitch}]
+            rect metal3 $x1 [expr {$yt - 0.1}] $x2 [expr {$yt + 0.1}]
+            via via3 $trunk_x(VSS) $yt
+            lappend shield_y $yt
         }
     }
 
@@ -494,6 +568,7 @@ proc build_cell {cell rows ports trunk_order {matched {}}} {
     array set trunk_span {}
     foreach net [array names trunk_x] {
         set ys [lmap name $net_tracks($net) {set track_y($name)}]
+        if {$net eq "VSS"} { lappend ys {*}$shield_y }
         if {[lsearch -exact $ports $net] >= 0} { lappend ys {*}$bus_y($net) }
         set trunk_span($net) [list [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]]
     }
@@ -512,26 +587,40 @@ proc build_cell {cell rows ports trunk_order {matched {}}} {
 
     set cellinfo($cell.width) [expr {$left + [tcl::mathfunc::max {*}$row_extents]}]
     set cellinfo($cell.height) $cell_height
-    set cellinfo($cell.top_free) [expr {[lindex $rows end 0] eq "passive" ? [lindex $row_base end] - 2.0 : $cell_height}]
+    if {[lindex $rows end 0] eq "passive" && [lindex $row_base end] - 2.0 < $::bus_top + 0.5} {
+        error "$cell: the buses reach [expr {$::bus_top + 0.5}] um, under the capacitor at [lindex $row_base end] um"
+    }
     puts "$cell: [snap $cellinfo($cell.width)] x [snap $cell_height] um"
 }
 
-# Metal5 bus heights of the assembly, which the port trunks of every cell reach. The buses lie 1.6 um
-# apart, so that the shields and neighbours add little to the load of XP, XN and IDLE.
-set bus_pitch 1.8
-set y 2.0
-foreach name {VSS XP VSS XN VSS VDD RST IDLE EN RDYB} {
+# Metal5 buses of the assembly cross the cells low down, below the ready cell's capacitor, and meet
+# the port trunks there. XP and XN lie 1.8 um from their VSS shields, the rest 1.2 um apart.
+set y 0.8
+foreach name {PIN VDD RST RDYB EN IDLE VSS XP VSS XN VSS} pitch {1.2 1.2 1.2 1.2 1.2 1.8 1.8 1.8 1.8 1.8 0} {
     lappend bus_y($name) $y
-    set y [expr {$y + $bus_pitch}]
+    set y [expr {$y + $pitch}]
 }
-set pin_y [expr {$y + 0.6}]
+set bus_top $y
 foreach name {START ENOUT} { set bus_y($name) $bus_y(EN) }
 set bus_y(NEXT) [list $bus_y(EN) [lindex $bus_y(VSS) 0]]
-foreach name {P N D READY TOPP TOPN} { set bus_y($name) $pin_y }
+foreach name {P N D READY TOPP TOPN} { set bus_y($name) $bus_y(PIN) }
+set pin_y $bus_y(PIN)
 
-# latch: input pair interdigitated in the lower row
+# latch: the regenerating core and its output inverters in the middle rows, so that A and B span two
+# rows only, with the input pair interdigitated in the middle of the core
 build_cell latch {
     {nmos {
+        {XMY1 XMY1 1 1 RDYB D VSS}
+        {XMY2 XMY2 1 1 RDYB DN VSS}
+        {XMRDN XMRDN 1 1 RDY RDYB VSS}
+        {XMRIN XMRIN 1 1 RSTB RST VSS}
+        {XMG1 XMG1 1 1 FIREB EN G}
+        {XMG2 XMG2 1 1 G RDYB VSS}
+        {XMF2 XMF2 1 1 F RSTB VSS}
+    }}
+    {nmos {
+        {XMONN XMONN 1 1 N A VSS}
+        {XMODNN XMODNN 1 1 DN A VSS}
         {XMH1 XMH1 1 1 A B H}
         {XMS1 XMS1 1 1 A FIRE DA}
         {XMI1a XMI1 2 1 DA XP S}
@@ -540,24 +629,15 @@ build_cell latch {
         {XMI1b XMI1 2 1 DA XP S}
         {XMS2 XMS2 1 1 B FIRE DB}
         {XMH2 XMH2 1 1 B A H}
-        {XMT XMT 1 1 S FIRE VSS}
-        {XMF1 XMF1 1 1 H RDY F}
-        {XMF2 XMF2 1 1 F RSTB VSS}
-    }}
-    {nmos {
-        {XMOPN XMOPN 1 1 P B VSS}
         {XMODN XMODN 1 1 D B VSS}
-        {XMY1 XMY1 1 1 RDYB D VSS}
-        {XMY2 XMY2 1 1 RDYB DN VSS}
-        {XMRDN XMRDN 1 1 RDY RDYB VSS}
-        {XMRIN XMRIN 1 1 RSTB RST VSS}
-        {XMG1 XMG1 1 1 FIREB EN G}
-        {XMG2 XMG2 1 1 G RDYB VSS}
+        {XMOPN XMOPN 1 1 P B VSS}
+        {XMT XMT 1 1 S FIRE VSS}
         {XMFIN XMFIN 1 1 FIRE FIREB VSS}
-        {XMODNN XMODNN 1 1 DN A VSS}
-        {XMONN XMONN 1 1 N A VSS}
+        {XMF1 XMF1 1 1 H RDY F}
     }}
     {pmos {
+        {XMONP XMONP 1 1 N A VDD}
+        {XMODNP XMODNP 1 1 DN A VDD}
         {XMX1 XMX1 1 1 A B VDD}
         {XMR1 XMR1 1 1 A RSTB VDD}
         {XMS3 XMS3 1 1 A FIREB DA}
@@ -566,21 +646,19 @@ build_cell latch {
         {XMS4 XMS4 1 1 B FIREB DB}
         {XMR2 XMR2 1 1 B RSTB VDD}
         {XMX2 XMX2 1 1 B A VDD}
-        {XMRIP XMRIP 1 1 RSTB RST VDD}
+        {XMODP XMODP 1 1 D B VDD}
+        {XMOPP XMOPP 1 1 P B VDD}
+        {XMFIP XMFIP 1 1 FIRE FIREB VDD}
     }}
     {pmos {
-        {XMOPP XMOPP 1 1 P B VDD}
-        {XMODP XMODP 1 1 D B VDD}
         {XMY3 XMY3 1 1 Y D VDD}
         {XMY4 XMY4 1 1 RDYB DN Y}
         {XMRDP XMRDP 1 1 RDY RDYB VDD}
+        {XMRIP XMRIP 1 1 RSTB RST VDD}
         {XMG3 XMG3 1 1 FIREB EN VDD}
         {XMG4 XMG4 1 1 FIREB RDYB VDD}
-        {XMFIP XMFIP 1 1 FIRE FIREB VDD}
-        {XMODNP XMODNP 1 1 DN A VDD}
-        {XMONP XMONP 1 1 N A VDD}
     }}
-} {XP XN EN RST P N D RDYB VDD VSS} {VSS VDD RST EN RDYB P N D} {XP XN}
+} {XP XN EN RST P N D RDYB VDD VSS} {} {XP XN}
 
 # ready cell: delay resistor and capacitor above the gates
 build_cell ready {
@@ -608,7 +686,7 @@ build_cell ready {
         {XRD XRD 1 1 R1 RC {}}
         {XCD XCD 1 1 RC VSS {}}
     }}
-} {RDYB EN NEXT RST ENOUT READY IDLE VDD VSS} {VSS EN RST NEXT ENOUT VDD RDYB IDLE READY}
+} {RDYB EN NEXT RST ENOUT READY IDLE VDD VSS} {EN RST NEXT ENOUT}
 
 # preamplifier: input pair as a two-by-two common centroid between dummies, cross pair interleaved
 build_cell preamp {
@@ -641,7 +719,7 @@ build_cell preamp {
         {XMP1b XMP1 2 3 XP TOPP TAIL}
         {XMDUM4 dummy 1 1 VDD VDD VDD}
     }}
-} {TOPP TOPN START IDLE XP XN VDD VSS} {VSS VDD START IDLE TOPP TOPN} {XP XN}
+} {TOPP TOPN START IDLE XP XN VDD VSS} {} {XP XN}
 
 # assembly: the preamplifier, then latch k and ready cell k side by side, all cells on one baseline.
 # Metal5 buses cross the cells and drop to the port trunks. XP and XN each run between two VSS
@@ -677,9 +755,6 @@ proc trunks {inst cell net} {
     if {![info exists cellinfo($cell.trunk.$net)]} { error "$cell has no trunk for $net" }
     return [lmap x $cellinfo($cell.trunk.$net) {expr {$origin($inst) + $x}}]
 }
-
-set free [tcl::mathfunc::min $cellinfo(latch.top_free) $cellinfo(ready.top_free) $cellinfo(preamp.top_free)]
-if {$pin_y + 1.0 > $free} { error "buses reach [expr {$pin_y + 1.0}] um, cells are free to $free um" }
 
 proc bus {y xs {name ""} {is_port 0}} {
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
@@ -744,7 +819,9 @@ for {set k 1} {$k <= 10} {incr k} {
 }
 pin DONE [trunks xr10 ready READY] $pin_y
 
-puts "quantizer: [snap $x] x [snap [tcl::mathfunc::max $cellinfo(latch.height) $cellinfo(ready.height) $cellinfo(preamp.height)]] um"
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts "quantizer: [snap [expr {$x2 - $x1}]] x [snap [expr {$y2 - $y1}]] um"
 file mkdir [file dirname $gds_file]
 select top cell
 gds write $gds_file

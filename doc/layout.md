@@ -10,8 +10,8 @@ build/layout/quantizer.gds, and `make layout-plot` draws doc/quantizer_layout.pn
 ## Floorplan
 
 The cells stand in one row on a common baseline: the preamplifier, then latch k and ready cell k
-side by side for k from 1 to 10. Metal5 buses cross the row near its bottom edge and drop through
-Via4 to the cells' port trunks.
+side by side for k from 1 to 10. The Metal5 buses run in a strip below the row and meet the cells'
+port trunks through Via4.
 
 | cell | copies | size (µm) | rows |
 |---|---|---|---|
@@ -25,19 +25,21 @@ Via4 to the cells' port trunks.
 Every cell is built from rows of generated devices, each with its own guard ring. NMOS gates face up
 and PMOS gates face down, and each row has a channel of Metal3 tracks below and above it. Metal2
 stubs take each drain, source, gate and bulk rail to a track of its net, and Metal4 trunks join the
-tracks of one net across channels. A port's trunk also reaches the height of its bus.
+tracks of one net across channels. A trunk stands over the middle of its net's stubs, wherever no
+other trunk runs at the same height, and a port's trunk continues down to its bus. Tracks whose
+extents do not overlap share a channel row.
 
 | layer | use |
 |---|---|
 | Metal1 | device contacts, and the bulk rail along the guard rings of each row |
 | Metal2 | vertical stubs from the devices into the channels, resistor links |
-| Metal3 | horizontal tracks in the channels, one per net |
+| Metal3 | horizontal tracks in the channels |
 | Metal4 | vertical trunks, one per net and cell, and the capacitor's drops |
 | Metal5 | buses and pins of the assembly, and the capacitor's bottom plate |
 | TopMetal1 | the capacitor's top plate and its lead to Via4 |
 
-The buses, from the bottom up, are VSS, XP, VSS, XN, VSS, VDD, RST, IDLE, the enable chain (START,
-EN2 to EN10), RDYB1 to RDYB10 and the pins, 1.8 µm apart. Every port is labelled on Metal5 in the top
+The buses, from the cells downwards, are VSS, XP, VSS, XN, VSS, IDLE, the enable chain (START, EN2
+to EN10), RDYB1 to RDYB10, RST, VDD and the pins, 1.8 µm apart. Every port is labelled on Metal5 in the top
 cell. The bench's probes XP, XN, IDLE, EN2 to EN10 and RDYB1 to RDYB10 are labelled there too.
 
 ## Matching
@@ -47,10 +49,11 @@ The input pair XMP1 and XMP2 is a two-by-two common centroid of 30 µm units (th
 rows. The cross pair XMC1 and XMC2 is interleaved A B B A in 6 µm units. Each latch's input pair
 XMI1 and XMI2 is interleaved A B B A in 1 µm units.
 
-XP and XN run between VSS shields on Metal5, and the preamplifier and every latch meet them with the
-same trunk arrangement, so both buses have equal length and equal neighbours. Inside the
-preamplifier and each latch, the two nets' tracks have equal extent with an empty track on each side,
-and their trunks have equal length over the middle of their devices.
+XP and XN run between VSS shields on Metal5 and meet the preamplifier and every latch at a pair of
+trunks 1 µm apart, so both buses have equal length and equal neighbours. Inside the preamplifier and
+each latch the two trunks have equal length over the middle of their devices, with no other trunk
+within 3 µm, and in every channel the two nets' tracks have equal extent between three VSS shield
+tracks.
 
 ## Kit workarounds
 

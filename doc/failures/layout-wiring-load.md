@@ -15,9 +15,14 @@ before, and every decision at +1 mV took the wrong sign.
 XN carried 21 fF more than XP, most of it from the RSTB track that lay beside XN in every latch, and
 this imbalance put a systematic offset of more than 1 mV on every decision.
 
-Fix: each port trunk now runs only from its tracks to its bus, the buses lie 1.8 µm apart, the
-devices on IDLE, EN and RDYB sit at the trunk end of the ready cell's rows, and XP and XN get tracks
-of equal extent with an empty track on each side and trunks of equal length over their devices.
+Every local net also had its trunk at the left end of the cell, so its tracks ran across the whole
+row: the latch's regeneration nodes A and B and the ready cell's delay nodes carried tens of fF that
+the schematic does not have.
+
+Fix: the buses moved to a strip below the cells, 1.8 µm apart, and each port trunk runs only from its
+tracks down to its bus. Every other trunk stands over the middle of its own stubs, tracks that do not
+overlap share a channel row, and XP and XN get tracks of equal extent with an empty track on each
+side and trunks of equal length with no other trunk within 1.5 µm.
 
 Run: `signoff sim signoff/quantizer.toml quantizer --corner typical` on the extracted netlist, and
 `signoff extract signoff/quantizer.toml quantizer` for the capacitances.
