@@ -606,21 +606,9 @@ set bus_y(NEXT) [list $bus_y(EN) [lindex $bus_y(VSS) 0]]
 foreach name {P N D READY TOPP TOPN} { set bus_y($name) $bus_y(PIN) }
 set pin_y $bus_y(PIN)
 
-# latch: the regenerating core and its output inverters in the middle rows, so that A and B span two
-# rows only, with the input pair interdigitated in the middle of the core
+# latch: input pair interdigitated in the lower row
 build_cell latch {
     {nmos {
-        {XMY1 XMY1 1 1 RDYB D VSS}
-        {XMY2 XMY2 1 1 RDYB DN VSS}
-        {XMRDN XMRDN 1 1 RDY RDYB VSS}
-        {XMRIN XMRIN 1 1 RSTB RST VSS}
-        {XMG1 XMG1 1 1 FIREB EN G}
-        {XMG2 XMG2 1 1 G RDYB VSS}
-        {XMF2 XMF2 1 1 F RSTB VSS}
-    }}
-    {nmos {
-        {XMONN XMONN 1 1 N A VSS}
-        {XMODNN XMODNN 1 1 DN A VSS}
         {XMH1 XMH1 1 1 A B H}
         {XMS1 XMS1 1 1 A FIRE DA}
         {XMI1a XMI1 2 1 DA XP S}
@@ -629,15 +617,24 @@ build_cell latch {
         {XMI1b XMI1 2 1 DA XP S}
         {XMS2 XMS2 1 1 B FIRE DB}
         {XMH2 XMH2 1 1 B A H}
-        {XMODN XMODN 1 1 D B VSS}
-        {XMOPN XMOPN 1 1 P B VSS}
         {XMT XMT 1 1 S FIRE VSS}
-        {XMFIN XMFIN 1 1 FIRE FIREB VSS}
         {XMF1 XMF1 1 1 H RDY F}
+        {XMF2 XMF2 1 1 F RSTB VSS}
+    }}
+    {nmos {
+        {XMOPN XMOPN 1 1 P B VSS}
+        {XMODN XMODN 1 1 D B VSS}
+        {XMY1 XMY1 1 1 RDYB D VSS}
+        {XMY2 XMY2 1 1 RDYB DN VSS}
+        {XMRDN XMRDN 1 1 RDY RDYB VSS}
+        {XMRIN XMRIN 1 1 RSTB RST VSS}
+        {XMG1 XMG1 1 1 FIREB EN G}
+        {XMG2 XMG2 1 1 G RDYB VSS}
+        {XMFIN XMFIN 1 1 FIRE FIREB VSS}
+        {XMODNN XMODNN 1 1 DN A VSS}
+        {XMONN XMONN 1 1 N A VSS}
     }}
     {pmos {
-        {XMONP XMONP 1 1 N A VDD}
-        {XMODNP XMODNP 1 1 DN A VDD}
         {XMX1 XMX1 1 1 A B VDD}
         {XMR1 XMR1 1 1 A RSTB VDD}
         {XMS3 XMS3 1 1 A FIREB DA}
@@ -646,17 +643,19 @@ build_cell latch {
         {XMS4 XMS4 1 1 B FIREB DB}
         {XMR2 XMR2 1 1 B RSTB VDD}
         {XMX2 XMX2 1 1 B A VDD}
-        {XMODP XMODP 1 1 D B VDD}
-        {XMOPP XMOPP 1 1 P B VDD}
-        {XMFIP XMFIP 1 1 FIRE FIREB VDD}
+        {XMRIP XMRIP 1 1 RSTB RST VDD}
     }}
     {pmos {
+        {XMOPP XMOPP 1 1 P B VDD}
+        {XMODP XMODP 1 1 D B VDD}
         {XMY3 XMY3 1 1 Y D VDD}
         {XMY4 XMY4 1 1 RDYB DN Y}
         {XMRDP XMRDP 1 1 RDY RDYB VDD}
-        {XMRIP XMRIP 1 1 RSTB RST VDD}
         {XMG3 XMG3 1 1 FIREB EN VDD}
         {XMG4 XMG4 1 1 FIREB RDYB VDD}
+        {XMFIP XMFIP 1 1 FIRE FIREB VDD}
+        {XMODNP XMODNP 1 1 DN A VDD}
+        {XMONP XMONP 1 1 N A VDD}
     }}
 } {XP XN EN RST P N D RDYB VDD VSS} {} {XP XN}
 

@@ -6,7 +6,8 @@ cap_cmim arrays, and a shared-preamplifier quantizer with ten latches resolves o
 foysar has no trim, so every error given here is untrimmed.
 
 The figures are simulated on the schematic with estimated wire loads, not on a layout, and come
-from the `signoff sim` runs named in the README. The model and the layout are not built yet.
+from the `signoff sim` runs named in the README. The quantizer is drawn (see the quantizer layout
+document), but the converter's benches still simulate its schematic, and the model is not built yet.
 
 ## Operating conditions
 

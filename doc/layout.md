@@ -10,15 +10,15 @@ build/layout/quantizer.gds, and `make layout-plot` draws doc/quantizer_layout.pn
 ## Floorplan
 
 The cells stand in one row on a common baseline: the preamplifier, then latch k and ready cell k
-side by side for k from 1 to 10. The Metal5 buses run in a strip below the row and meet the cells'
-port trunks through Via4.
+side by side for k from 1 to 10. The Metal5 buses cross the cells low down, under the ready cells'
+capacitors, and meet the cells' port trunks through Via4.
 
-| cell | copies | size (µm) | rows |
+| cell | copies | size (µm) | rows, from the bottom |
 |---|---|---|---|
-| preamp | 1 | 31.4 × 70.5 | NMOS (resets, cross pair, equaliser, IDLE buffer), PMOS (tail, START and IDLE buffer), two PMOS rows of the input pair |
-| latch | 10 | 44.3 × 53.0 | two NMOS, two PMOS |
-| ready | 10 | 30.4 × 41.3 | NMOS, PMOS, delay resistor and capacitor |
-| quantizer | 1 | 768.0 × 70.5 | all of the above |
+| preamp | 1 | 24.7 × 64.2 | NMOS (resets, cross pair, equaliser, IDLE buffer), PMOS (tail, START and IDLE buffer), two PMOS rows of the input pair |
+| latch | 10 | 33.0 × 39.5 | NMOS core (input pair, switches, hold and tail devices), NMOS output and ready logic, PMOS core, PMOS output and ready logic |
+| ready | 10 | 24.6 × 30.5 | NMOS, PMOS, delay resistor and capacitor |
+| quantizer | 1 | 619.5 × 63.9 | all of the above |
 
 ## Wiring
 
@@ -38,8 +38,8 @@ extents do not overlap share a channel row.
 | Metal5 | buses and pins of the assembly, and the capacitor's bottom plate |
 | TopMetal1 | the capacitor's top plate and its lead to Via4 |
 
-The buses, from the cells downwards, are VSS, XP, VSS, XN, VSS, IDLE, the enable chain (START, EN2
-to EN10), RDYB1 to RDYB10, RST, VDD and the pins, 1.8 µm apart. Every port is labelled on Metal5 in the top
+The buses, from the bottom up, are the pins, VDD, RST, RDYB1 to RDYB10, the enable chain (START, EN2
+to EN10) and IDLE, 1.2 µm apart, then VSS, XP, VSS, XN and VSS, 1.8 µm apart. Every port is labelled on Metal5 in the top
 cell. The bench's probes XP, XN, IDLE, EN2 to EN10 and RDYB1 to RDYB10 are labelled there too.
 
 ## Matching

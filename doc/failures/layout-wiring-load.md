@@ -1,10 +1,11 @@
-# Wiring load of the first drawn quantizer
+# Wiring load of the drawn quantizer
 
 The first DRC-clean and LVS-matched quantizer took every port's Metal4 trunk over the whole cell
 height, ran the Metal5 buses 0.6 µm apart with XP and XN at minimum spacing from their VSS shields,
-and ordered each channel's tracks by name. On the extracted netlist the quantizer bench decided
-only latches 1 to 6 within each 69 ns window at typical, each decision about 12 ns after the one
-before, and every decision at +1 mV took the wrong sign.
+put every trunk at the left end of its cell and ordered each channel's tracks by name. On the
+extracted netlist the quantizer bench at typical decided only latches 1 to 6 within each 69 ns
+window, each decision about 12 ns after the one before, and every decision at +1 mV took the wrong
+sign.
 
 | net | extracted wiring capacitance | estimate in the schematic's wire loads |
 |---|---|---|
@@ -12,17 +13,29 @@ before, and every decision at +1 mV took the wrong sign.
 | XN | 558 fF | 25 fF |
 | IDLE | 515 fF | 25 fF |
 
-XN carried 21 fF more than XP, most of it from the RSTB track that lay beside XN in every latch, and
-this imbalance put a systematic offset of more than 1 mV on every decision.
+Once the trunks were shortened, XN still carried 6.8 fF more than XP (152 and 159 fF), and all 40
+decisions took the sign of a negative input. Adding 6.8 fF from XP to VSS in that extracted deck
+alone restored the right signs, so the imbalance, not the latches, set the offset.
 
-Every local net also had its trunk at the left end of the cell, so its tracks ran across the whole
-row: the latch's regeneration nodes A and B and the ready cell's delay nodes carried tens of fF that
-the schematic does not have.
+Fix: each port trunk runs only from its tracks to its bus, and the buses cross the cells low down.
+Every other trunk stands over the middle of its own stubs, and tracks that do not overlap share a
+channel row. XP and XN get tracks of equal extent between three VSS shield tracks in every channel,
+and trunks of equal length with no other trunk within 3 µm. XP and XN then differ by 1 to 2.5 fF.
 
-Fix: the buses moved to a strip below the cells, 1.8 µm apart, and each port trunk runs only from its
-tracks down to its bus. Every other trunk stands over the middle of its own stubs, tracks that do not
-overlap share a channel row, and XP and XN get tracks of equal extent with an empty track on each
-side and trunks of equal length with no other trunk within 1.5 µm.
+The wiring that remains still slows each decision step about twofold against the schematic. Timed
+from START in the first conversion at typical:
 
-Run: `signoff sim signoff/quantizer.toml quantizer --corner typical` on the extracted netlist, and
-`signoff extract signoff/quantizer.toml quantizer` for the capacitances.
+| event | schematic | extracted |
+|---|---|---|
+| XP reaches 0.3 V | 0.73 ns | 1.46 ns |
+| RDYB1 falls | 1.81 ns | 4.17 ns |
+| EN2 rises | 3.47 ns | 6.89 ns |
+| RDYB2 falls | 5.20 ns | 11.08 ns |
+
+Removing the extracted capacitance of the ready cells, IDLE and the enable chain from that deck
+brought RDYB2 to 9.01 ns, and the rest comes from the latches' internal nodes (A and B carry about
+30 fF each) and from XP and XN (about 180 fF each).
+
+Runs: `signoff sim signoff/quantizer.toml quantizer --corner typical` on each layout,
+`signoff extract signoff/quantizer.toml quantizer` for the capacitances, and copies of the extracted
+deck run to 45 ns with the events measured.
