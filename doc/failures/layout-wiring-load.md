@@ -23,18 +23,21 @@ channel row. XP and XN get tracks of equal extent between three VSS shield track
 and trunks of equal length with no other trunk within 3 µm. XP and XN then differ by 1 to 2.5 fF.
 
 The wiring that remains still slows each decision step about twofold against the schematic. Timed
-from START in the first conversion at typical:
+from START in the first conversion at typical, on the schematic and on the extracted netlist of the
+committed layout:
 
 | event | schematic | extracted |
 |---|---|---|
-| XP reaches 0.3 V | 0.73 ns | 1.46 ns |
-| RDYB1 falls | 1.81 ns | 4.17 ns |
-| EN2 rises | 3.47 ns | 6.89 ns |
-| RDYB2 falls | 5.20 ns | 11.08 ns |
+| XP reaches 0.3 V | 0.73 ns | 1.41 ns |
+| RDYB1 falls | 1.81 ns | 3.84 ns |
+| EN2 rises | 3.47 ns | 6.57 ns |
+| RDYB2 falls | 5.20 ns | 10.45 ns |
 
 Removing the extracted capacitance of the ready cells, IDLE and the enable chain from that deck
-brought RDYB2 to 9.01 ns, and the rest comes from the latches' internal nodes (A and B carry about
-30 fF each) and from XP and XN (about 180 fF each).
+brought RDYB2 to 8.41 ns, and the rest comes from the latches' internal nodes (A and B carry about
+30 fF each) and from XP and XN (about 175 fF each). The quantizer bench passes at typical on the
+extracted netlist (the last decision 63.5 ns after START, in a 69 ns window), but at slow each step
+takes about 12.3 ns, and only latches 1 to 5 decide in time.
 
 Runs: `signoff sim signoff/quantizer.toml quantizer --corner typical` on each layout,
 `signoff extract signoff/quantizer.toml quantizer` for the capacitances, and copies of the extracted
