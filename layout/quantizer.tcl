@@ -1,6 +1,3 @@
-# quantizer layout: preamplifier, ten latches and the ready chain, drawn from the kit's generators
-# run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/quantizer.tcl
-
 # device sizes, w and l in um, as in the schematics
 array set size {
     preamp.XMP1   {60 0.13}
@@ -118,8 +115,8 @@ proc label_at {name layer x y {is_port 0}} {
 
 # generated devices
 
-# Devices narrower than 0.7 um or with l of 0.5 um or more get no vias from the generator, whose own
-# vias there break the Metal1 and Metal2 spacing rules. build_cell adds them beside the contacts
+# devices narrower than 0.7 um or with l of 0.5 um or more get no vias from the generator, whose own
+# vias there break the Metal1 and Metal2 spacing rules, and build_cell adds them beside the contacts
 # instead. set_y_to_guard keeps the guard ring's pSD 0.3 um from the gate on the side without a gate
 # contact.
 proc generator_args {kind w l nf} {
@@ -198,10 +195,10 @@ proc place {kind w l nf inst x y} {
 # above it. Metal2 stubs take drain, source, gate and bulk to their tracks, and Metal4 trunks join a
 # net's tracks across channels. A port's trunk also reaches the height of its Metal5 bus.
 #
-# A row is a kind (nmos, pmos or passive) and a list of {inst size_key parts nf drain gate source}.
+# a row is a kind (nmos, pmos or passive) and a list of {inst size_key parts nf drain gate source}.
 # NMOS gates face up and PMOS gates face down, so the gates of a row share one channel.
 #
-# The two matched nets get tracks of equal extent between VSS shields, and trunks of equal length over
+# the two matched nets get tracks of equal extent between VSS shields, and trunks of equal length over
 # the middle of their devices with no other trunk near.
 proc build_cell {cell rows ports trunk_order {matched {}}} {
     global size device_gap track_pitch trunk_pitch channel_edge cellinfo bus_y
@@ -289,7 +286,8 @@ proc build_cell {cell rows ports trunk_order {matched {}}} {
     }
     set row_count $r
 
-    # channels and their nets; a channel's index grows upwards, and the buses lie below index 0
+    # channels and their nets, the index growing upwards; a port's trunk counts as reaching below
+    # index 0, since its bus may lie at any height
     array set channel_nets {}
     array set net_channels {}
     array set stub_x {}
@@ -722,7 +720,7 @@ build_cell preamp {
 
 # assembly: the preamplifier, then latch k and ready cell k side by side, all cells on one baseline.
 # Metal5 buses cross the cells and drop to the port trunks. XP and XN each run between two VSS
-# shields and meet the same trunk order in every cell, so both see equal length and neighbours.
+# shields and meet a pair of trunks 1 um apart in every cell, so both see equal length and neighbours.
 load quantizer
 set columns {}
 set x 0.0
