@@ -79,4 +79,25 @@ size(preamp.XMEQ) in the script must change together.
 
 signoff/quantizer.toml signs the quantizer off alone, on the corners of the converter. Its schematic,
 build/netlist/quantizer.spice, is made by `make netlists` from spice/quantizer.spice without the
-estimated wire loads, followed by the preamplifier, latch and ready netlists.
+estimated wire loads, followed by the preamplifier, latch and ready netlists. The bench's DAC drivers
+come in as a SPICE include, so they stay schematic.
+
+| check | result |
+|---|---|
+| DRC, kit deck | 0 errors |
+| LVS | match |
+| area | 39,607 µm² (619.5 × 63.9 µm) |
+| planted fault (centroid strap crossed to TOPN) | caught by LVS |
+
+The quantizer bench on the extracted netlist, 40 decisions a corner:
+
+| corner | wrong | missing | first decision | last decision, +1 mV at 0.5 V | VDD power |
+|---|---|---|---|---|---|
+| typical | 0 | 0 | 3.83 ns | 63.5 ns | 239 µW |
+| slow | 11 | 14 | 7.89 ns | latch 5 at 56.9 ns | 148 µW |
+| fast | 0 | 0 | 2.97 ns | 49.1 ns | 333 µW |
+| fast_cold | 0 | 0 | 2.29 ns | 41.7 ns | 284 µW |
+
+On the schematic at typical the same bench decides first at 1.81 ns and last at 32.8 ns with 110 µW.
+The wiring of the drawn cells doubles each decision step, and at slow only latches 1 to 5 decide
+within the 69 ns window, so the slow corner fails.

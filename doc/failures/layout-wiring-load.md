@@ -35,9 +35,11 @@ committed layout:
 
 Removing the extracted capacitance of the ready cells, IDLE and the enable chain from that deck
 brought RDYB2 to 8.41 ns, and the rest comes from the latches' internal nodes (A and B carry about
-30 fF each) and from XP and XN (about 175 fF each). The quantizer bench passes at typical on the
-extracted netlist (the last decision 63.5 ns after START, in a 69 ns window), but at slow each step
-takes about 12.3 ns, and only latches 1 to 5 decide in time.
+30 fF each) and from XP and XN (about 175 fF each). The quantizer bench passes at typical, fast and fast_cold on the
+extracted netlist (at typical the last decision comes 63.5 ns after START, in a 69 ns window), but at
+slow each step takes about 12.3 ns, only latches 1 to 5 decide in time, and the bench counts 11 wrong
+and 14 missing decisions. This stays open: the latch and ready cells need denser wiring than
+the row-and-channel scheme gives, with A, B, DA, DB, IDLE and the ready delay nodes kept to a few fF.
 
 Runs: `signoff sim signoff/quantizer.toml quantizer --corner typical` on each layout,
 `signoff extract signoff/quantizer.toml quantizer` for the capacitances, and copies of the extracted
