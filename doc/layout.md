@@ -39,8 +39,9 @@ extents do not overlap share a channel row.
 | TopMetal1 | the capacitor's top plate and its lead to Via4 |
 
 The buses, from the bottom up, are the pins, VDD, RST, RDYB1 to RDYB10, the enable chain (START, EN2
-to EN10) and IDLE, 1.2 µm apart, then VSS, XP, VSS, XN and VSS, 1.8 µm apart. Every port is labelled on Metal5 in the top
-cell. The bench's probes XP, XN, IDLE, EN2 to EN10 and RDYB1 to RDYB10 are labelled there too.
+to EN10) and IDLE, 1.2 µm apart, then VSS, XP, VSS, XN and VSS, 1.8 µm apart. Every port is labelled
+on Metal5 in the top cell. The bench's probes XP, XN, IDLE, EN2 to EN10 and RDYB1 to RDYB10 are
+labelled there too.
 
 ## Matching
 
