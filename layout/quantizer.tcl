@@ -72,7 +72,7 @@ array set size {
     ready.XMU1    {3 0.13}
     ready.XMU2    {3 0.13}
     ready.XRD     {0.5 100}
-    ready.XCD     {4 4}
+    ready.XCD     {4.5 4.5}
 }
 
 # the rppd is drawn as this many straight segments in series, since the generator's snake fails DRC
