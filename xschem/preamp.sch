@@ -106,3 +106,11 @@ C {lab_pin.sym} 2120 290 0 2 {name=p45 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 2080 260 0 0 {name=p46 sig_type=std_logic lab=IDLEB}
 C {lab_pin.sym} 2120 230 0 2 {name=p47 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2120 260 0 2 {name=p48 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MEQ l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 20 490 0 2 {name=p49 sig_type=std_logic lab=XP}
+C {lab_pin.sym} -20 520 0 0 {name=p50 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 20 550 0 2 {name=p51 sig_type=std_logic lab=XN}
+C {lab_pin.sym} 20 520 0 2 {name=p52 sig_type=std_logic lab=VSS}
+T {equaliser: the dac step kicks xp and xn through the input pair while the resets hold them, 4 um leaves 0.4 mV at the end of reset} 60 560 0 0 0.2 0.2 {}
