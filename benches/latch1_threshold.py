@@ -9,8 +9,8 @@ from foysar_run import BenchError
 sys.path.insert(0, str(run.ROOT))
 from tools import search, waveform  # noqa: E402
 
-BRACKET_LSB = 12.0
-RESOLUTION_LSB = 0.03
+BRACKET_LSB = 10.0
+RESOLUTION_LSB = 0.1
 
 
 def main():

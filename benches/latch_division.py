@@ -38,9 +38,16 @@ def main():
         thresholds[name] = level
         print(f"threshold_{name}_lsb = {level / run.LSB:.4f}")
 
-    shift = (thresholds["plus"] - thresholds["minus"]) / 2
-    print(f"shift_per_10mv_lsb = {shift / run.LSB:.4f}")
-    print(f"division = {offset.division(INJECTED, thresholds['plus'], thresholds['minus']):.2f}")
+    # a shift within the search resolution only bounds the division from below
+    half = abs(thresholds["plus"] - thresholds["minus"]) / 2
+    resolution = RESOLUTION_LSB * run.LSB
+    print(f"shift_per_10mv_lsb = {half / run.LSB:.4f}")
+    if half >= resolution:
+        division = offset.division(INJECTED, thresholds["plus"], thresholds["minus"])
+    else:
+        division = INJECTED / resolution
+    print(f"division_bounded = {int(half < resolution)}")
+    print(f"division = {division:.2f}")
     print(f"cpu_min = {run.cpu_minutes():.2f}")
 
 

@@ -1,13 +1,14 @@
 """Offset shared by all ten latches, from each preamplifier device's threshold sensitivity.
 
-A source of +5 mV and then -5 mV is put in series with the gate of one cross-pair device in a
-copy of the preamplifier, and the thresholds of latch 1 (0.5 V common mode) and latch 10 (0.02 V)
-are bisected by direct decisions. The input pair's gates are the top plates, so an offset there
+Each mismatch the kit draws is applied at one sigma, both ways, to one device in a copy of the
+preamplifier, and the threshold of latch 1 (0.5 V common mode) or latch 10 (0.02 V) is bisected
+by direct decisions. A threshold offset is a source in series with the gate; a length offset
+changes that device's l. The input pair's gates are the top plates, so a threshold offset there
 moves every threshold by exactly as much. The resets, the tail and the equaliser are off or common
 to both outputs while the stage integrates, and add no offset of their own.
 
-Each sensitivity times the kit's Pelgrom sigma of its pair gives the offset sigma, together with
-the latches' own offsets divided as measured by the latch_division bench.
+Each shift is doubled in power for the pair and added in quadrature, together with the latches'
+own offsets divided as the latch_division bench measured.
 """
 
 import math
@@ -23,74 +24,92 @@ from foysar_run import BenchError
 sys.path.insert(0, str(run.ROOT))
 from tools import offset, search, waveform  # noqa: E402
 
-INJECTED = 0.005
-RESOLUTION_LSB = 0.03
+RESOLUTION_LSB = 0.06
 CASES = ((1, 0.5), (10, 0.02))
-BRACKET_LSB = 8.0
+BRACKET_LSB = 10.0
 MISMATCH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
 
+# (device, kind, mismatch) searched at every latch; length offsets only at latch 1, where decisions are cheap
+SOURCES = (("XMC1", "nmos", "delvto"), ("XMP1", "pmos", "dl"), ("XMC1", "nmos", "dl"))
+LATCH10_SOURCES = (("XMC1", "nmos", "delvto"),)
+
 # the latch's own offset reaches the input divided at least this far (latch_division, fast corner)
-LATCH_DIVISION = 13.0
+LATCH_DIVISION = 1000.0
 
 
-def kit_coefficient(kind):
-    """The kit's threshold mismatch coefficient in V um for sg13_lv_nmos or _pmos."""
+def kit_parameter(kind, name):
+    """One of the kit's mismatch parameters for sg13_lv_nmos or _pmos (delvto in V um, dl in m)."""
     try:
         text = MISMATCH.read_text()
     except OSError as error:
         raise BenchError(f"cannot read the kit's mismatch parameters: {error}") from None
-    match = re.search(rf"sg13g2_lv_{kind}_delvto_mm\s*=\s*(\S+)", text)
+    match = re.search(rf"sg13g2_lv_{kind}_{name}_mm\s*=\s*(\S+)", text)
     if not match:
-        raise BenchError(f"no threshold mismatch coefficient for {kind} in {MISMATCH}")
+        raise BenchError(f"no {name} mismatch parameter for {kind} in {MISMATCH}")
     return float(match.group(1))
 
 
-def device_sigma(netlist, cell, device, kind):
+def device_size(netlist, cell, device):
     body = quantizer.subckt(netlist, cell)
     match = re.search(rf"^{device} .* w=(\S+?)u l=(\S+?)u ng=\S+ m=(\S+)", body, flags=re.MULTILINE | re.IGNORECASE)
     if not match:
         raise BenchError(f"no size for {device} in {cell}")
     width, length, multiplier = (float(value) for value in match.groups())
-    return offset.pelgrom_sigma(kit_coefficient(kind), width * 1e-6, length * 1e-6, multiplier)
+    return width * 1e-6, length * 1e-6, multiplier
+
+
+def threshold_sigma(netlist, cell, device, kind):
+    return offset.pelgrom_sigma(kit_parameter(kind, "delvto"), *device_size(netlist, cell, device))
+
+
+def shift(corner, netlist, latch, common_mode, device, kind, mismatch):
+    """Threshold shift for one sigma of one device's mismatch, from thresholds at +sigma and -sigma."""
+    sigma = threshold_sigma(netlist, "preamp", device, kind) if mismatch == "delvto" else kit_parameter(kind, "dl")
+    levels = {}
+    for sign, name in ((1, "plus"), (-1, "minus")):
+        variant = f"preamp_{name}"
+        if mismatch == "delvto":
+            cell = quantizer.gate_offset_variant(netlist, "preamp", device, sign * sigma, variant)
+        else:
+            cell = quantizer.length_variant(netlist, "preamp", device, sign * sigma, variant)
+        extra = "\n".join([cell, quantizer.quantizer_variant(preamp=variant)])
+        levels[name] = quantizer.threshold(
+            corner, f"latch{latch}_{device.lower()}_{mismatch}_{name}", latch, common_mode,
+            -BRACKET_LSB * run.LSB, BRACKET_LSB * run.LSB, RESOLUTION_LSB * run.LSB, extra, top="quantizer_variant",
+        )
+    return offset.sensitivity(sigma, levels["plus"], levels["minus"]) * sigma
 
 
 def main():
     corner = run.Corner.from_environment()
     netlist = corner.netlist.read_text()
+    cases = [case for case in CASES if len(sys.argv) < 2 or str(case[0]) in sys.argv[1:]]
+    if not cases:
+        raise BenchError(f"no latch among {sys.argv[1:]}; the cases are latches 1 and 10")
 
-    # pair sigmas: two independent devices
-    input_pair = math.sqrt(2) * device_sigma(netlist, "preamp", "XMP1", "pmos")
-    cross_pair = math.sqrt(2) * device_sigma(netlist, "preamp", "XMC1", "nmos")
-    latch_pair = math.sqrt(2) * device_sigma(netlist, "latch", "XMI1", "nmos")
+    input_pair = math.sqrt(2) * threshold_sigma(netlist, "preamp", "XMP1", "pmos")
+    latch_pair = math.sqrt(2) * threshold_sigma(netlist, "latch", "XMI1", "nmos")
     print(f"sigma_input_pair_mv = {input_pair * 1e3:.3f}")
-    print(f"sigma_cross_pair_mv = {cross_pair * 1e3:.3f}")
     print(f"sigma_latch_pair_mv = {latch_pair * 1e3:.3f}")
 
-    sensitivities = []
-    for latch, common_mode in CASES:
-        levels = {}
-        for sign, name in ((1, "plus"), (-1, "minus")):
-            variant = f"preamp_{name}"
-            extra = "\n".join([
-                quantizer.gate_offset_variant(netlist, "preamp", "XMC1", sign * INJECTED, variant),
-                quantizer.quantizer_variant(preamp=variant),
-            ])
-            levels[name] = quantizer.threshold(
-                corner, f"latch{latch}_{name}", latch, common_mode, -BRACKET_LSB * run.LSB,
-                BRACKET_LSB * run.LSB, RESOLUTION_LSB * run.LSB, extra, top="quantizer_variant",
-            )
-            print(f"threshold_latch{latch}_{name}_lsb = {levels[name] / run.LSB:.4f}")
-        gain = offset.sensitivity(INJECTED, levels["plus"], levels["minus"])
-        sensitivities.append(gain)
-        print(f"cross_pair_sensitivity_latch{latch} = {gain:.4f}")
+    shifts = {}
+    for latch, common_mode in cases:
+        terms = [(1.0, input_pair), (1 / LATCH_DIVISION, latch_pair)]
+        for device, kind, mismatch in (SOURCES if latch == 1 else LATCH10_SOURCES):
+            one = shift(corner, netlist, latch, common_mode, device, kind, mismatch)
+            shifts[latch, device, mismatch] = one
+            print(f"shift_latch{latch}_{device.lower()}_{mismatch}_mv = {one * 1e3:+.4f}")
+            terms.append((math.sqrt(2), abs(one)))
+        print(f"offset_sigma_latch{latch}_lsb = {offset.combined_sigma(terms) / run.LSB:.4f}")
 
-        sigma = offset.combined_sigma([(1.0, input_pair), (gain, cross_pair), (1 / LATCH_DIVISION, latch_pair)])
-        print(f"offset_sigma_latch{latch}_lsb = {sigma / run.LSB:.4f}")
-
-    # the ten latches decide between the two common modes; their own offsets average over ten
-    shared = sum(sensitivities) / len(sensitivities)
-    terms = [(1.0, input_pair), (shared, cross_pair), (1 / LATCH_DIVISION / math.sqrt(10), latch_pair)]
-    print(f"offset_sigma_lsb = {offset.combined_sigma(terms) / run.LSB:.4f}")
+    # the ten latches decide between the two common modes; length terms are taken from latch 1
+    if len(cases) == len(CASES):
+        terms = [(1.0, input_pair), (1 / LATCH_DIVISION / math.sqrt(10), latch_pair)]
+        terms.append((math.sqrt(2), abs(shifts[1, "XMC1", "delvto"] + shifts[10, "XMC1", "delvto"]) / 2))
+        for (latch, _, mismatch), value in shifts.items():
+            if latch == 1 and mismatch == "dl":
+                terms.append((math.sqrt(2), abs(value)))
+        print(f"offset_sigma_lsb = {offset.combined_sigma(terms) / run.LSB:.4f}")
     print(f"cpu_min = {run.cpu_minutes():.2f}")
 
 

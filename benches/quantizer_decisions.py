@@ -38,6 +38,19 @@ def gate_offset_variant(text, cell, device, offset, new_name):
     return body.replace(".ends", f"v{device.lower()}_offset {inner} {gate} {offset:.9g}\n.ends", 1)
 
 
+def length_variant(text, cell, device, delta, new_name):
+    """A copy of a cell with one device's channel length changed by `delta` metres."""
+    body = subckt(text, cell).replace(f".subckt {cell} ", f".subckt {new_name} ", 1)
+    pattern = rf"^({device} .* l=)(\S+?)u( .*)$"
+    match = re.search(pattern, body, flags=re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise BenchError(f"no device {device} with a length in um in {cell}")
+    length = float(match.group(2)) + delta * 1e6
+    if not length > 0:
+        raise BenchError(f"{device} would have a length of {length:g} um")
+    return body[:match.start()] + f"{match.group(1)}{length:.6g}u{match.group(3)}" + body[match.end():]
+
+
 def quantizer_variant(preamp=None, latch10=None):
     """The quantizer with its preamplifier or its tenth latch swapped for named variants."""
     text = (run.ROOT / "spice" / "quantizer.spice").read_text()

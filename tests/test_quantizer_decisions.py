@@ -42,3 +42,17 @@ def test_quantizer_variant_swaps_one_instance_each():
     assert body.count(" latch_plus") == 1
     assert "xl10 XP XN EN10 RST P10 N10 D0 RDYB10 VDD VSS latch_plus" in body
     assert "xl9 XP XN EN9 RST P9 N9 D1 RDYB9 VDD VSS latch\n" in body
+
+
+def test_length_variant_changes_one_device():
+    variant = quantizer.length_variant(CELLS, "preamp", "XMP1", 2e-9, "preamp_long")
+    assert "XMP1 XP TOPP TAIL VDD sg13_lv_pmos w=60u l=0.132u ng=6" in variant
+    assert "XMC1 XP XN VSS VSS sg13_lv_nmos w=12u l=0.2u" in variant
+    shorter = quantizer.length_variant(CELLS, "preamp", "XMC1", -2e-9, "preamp_short")
+    assert "XMC1 XP XN VSS VSS sg13_lv_nmos w=12u l=0.198u" in shorter
+
+
+@pytest.mark.parametrize("device, delta", [("XMI1", 2e-9), ("XMP1", -1e-6)])
+def test_length_variant_rejects_a_missing_device_or_a_negative_length(device, delta):
+    with pytest.raises(BenchError):
+        quantizer.length_variant(CELLS, "preamp", device, delta, "variant")
