@@ -30,7 +30,7 @@ BRACKET_LSB = 10.0
 MISMATCH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
 
 # (device, kind, mismatch) searched at every latch; length offsets only at latch 1, where decisions are cheap
-SOURCES = (("XMC1", "nmos", "delvto"), ("XMP1", "pmos", "dl"), ("XMC1", "nmos", "dl"))
+SOURCES = (("XMP1", "pmos", "dl"), ("XMC1", "nmos", "delvto"), ("XMC1", "nmos", "dl"))
 LATCH10_SOURCES = (("XMC1", "nmos", "delvto"),)
 
 # the latch's own offset reaches the input divided at least this far (latch_division, fast corner)
@@ -83,9 +83,11 @@ def shift(corner, netlist, latch, common_mode, device, kind, mismatch):
 def main():
     corner = run.Corner.from_environment()
     netlist = corner.netlist.read_text()
-    cases = [case for case in CASES if len(sys.argv) < 2 or str(case[0]) in sys.argv[1:]]
+    latches = [word for word in sys.argv[1:] if not word.upper().startswith("XM")]
+    devices = [word.upper() for word in sys.argv[1:] if word.upper().startswith("XM")]
+    cases = [case for case in CASES if not latches or str(case[0]) in latches]
     if not cases:
-        raise BenchError(f"no latch among {sys.argv[1:]}; the cases are latches 1 and 10")
+        raise BenchError(f"no latch among {latches}; the cases are latches 1 and 10")
 
     input_pair = math.sqrt(2) * threshold_sigma(netlist, "preamp", "XMP1", "pmos")
     latch_pair = math.sqrt(2) * threshold_sigma(netlist, "latch", "XMI1", "nmos")
@@ -96,6 +98,8 @@ def main():
     for latch, common_mode in cases:
         terms = [(1.0, input_pair), (1 / LATCH_DIVISION, latch_pair)]
         for device, kind, mismatch in (SOURCES if latch == 1 else LATCH10_SOURCES):
+            if devices and device not in devices:
+                continue
             one = shift(corner, netlist, latch, common_mode, device, kind, mismatch)
             shifts[latch, device, mismatch] = one
             print(f"shift_latch{latch}_{device.lower()}_{mismatch}_mv = {one * 1e3:+.4f}")
@@ -103,7 +107,7 @@ def main():
         print(f"offset_sigma_latch{latch}_lsb = {offset.combined_sigma(terms) / run.LSB:.4f}")
 
     # the ten latches decide between the two common modes; length terms are taken from latch 1
-    if len(cases) == len(CASES):
+    if len(cases) == len(CASES) and not devices:
         terms = [(1.0, input_pair), (1 / LATCH_DIVISION / math.sqrt(10), latch_pair)]
         terms.append((math.sqrt(2), abs(shifts[1, "XMC1", "delvto"] + shifts[10, "XMC1", "delvto"]) / 2))
         for (latch, _, mismatch), value in shifts.items():

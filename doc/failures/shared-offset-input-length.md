@@ -1,0 +1,21 @@
+# Shared offset set by the input pair's length mismatch
+
+Between mismatch samples the mean of the ten thresholds moved with a sigma of 2.8 LSB at the fast corner, 1.2 LSB
+at typical and 0.36 LSB at slow. The cross pair was suspected, because its offset is divided only by the gain the
+stage has before it regenerates. Direct decisions show otherwise. One sigma of the cross pair's threshold mismatch
+(2.5 mV a device) moves latch 1 by 0.57 mV and latch 10 by 0.89 mV. One sigma of the kit's length mismatch on one
+input device (2 nm on l=0.13u) moves latch 1 by 3.70 mV. The input pair runs at minimum length, where the drain
+current changes by more than a percent for 2 nm, and a hot, fast device has the lowest gm/I to divide it by.
+
+| source, one sigma of one device | shift of latch 1 | shift of latch 10 |
+|---|---|---|
+| XMP1 threshold (0.79 mV) | 0.79 mV | 0.79 mV |
+| XMP1 length (2 nm) | 3.70 mV | not run |
+| XMC1 threshold (2.52 mV) | 0.57 mV | 0.89 mV |
+| latch 10 input threshold | | below 0.01 mV for 10 mV |
+
+Fix: not made. The input pair must be longer, which adds top-plate capacitance and lowers gm for the same
+area, so range, integration time and the gain rows all move together. A larger cross pair would not help.
+
+Runs: preamp_offset and preamp_offset_latch1 benches (direct decisions, gate sources of +-5 mV and length offsets of
++-2 nm), latch_division bench, latch1_threshold with mismatch samples 1 to 4, all fast, schematic.
