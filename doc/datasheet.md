@@ -42,6 +42,7 @@ low, so the first conversion after power-up is invalid.
 | staircase error, 64 levels across ±0.95 V, after offset and gain | 0.49 to 0.75 LSB | every corner |
 | sampled-and-held SFDR, 63/128 of the sample rate | 69.9 dB | fast, 125 C (worst of six) |
 | largest threshold difference between latches | 1.10 LSB | worst of 20 mismatch samples at each of typical, slow and fast |
+| offset, sigma between parts (estimate) | 2.8 LSB fast, 1.9 fast_cold, 1.3 typical, 0.8 slow | from the sensitivity of latch 1 to each preamplifier mismatch |
 | power, VDD and VREF | 175 µW (151 µW slow, 227 µW fast) | typical, 10 MS/s; nothing draws static current |
 
 | SNDR | not yet given | from the model, not built |
@@ -53,3 +54,8 @@ converge. At the fast corner and 125 C this moves the plates by 0.8 LSB during a
 sign that follows the first decision. At each sampling edge the protection device of each switch
 sees about 1.6 V for about 30 ps at the fast corner. The reference source resistance limits the MSB
 settling to 1.0 to 1.36 ns. These are listed as open items in `signoff/pending`.
+
+The offset is shared by all ten latches and set by the preamplifier's input pair, whose minimum
+channel length makes its current sensitive to the kit's length mismatch. It grows with temperature
+and process speed. At the fast corner four mismatch samples gave latch 1 thresholds of 1.9 to
+4.4 LSB (3.0 LSB rms), against the 2.8 LSB estimate.

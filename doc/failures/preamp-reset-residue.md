@@ -13,6 +13,9 @@ worst residue was 0.56 mV, with 4 um 0.38 mV, and 4 um with 2 um resets 0.34 mV,
 Near the threshold of latch 2 the residue fell from 0.50 mV to 0.033 mV, and the threshold of latch 2 after a
 first decision of 1 moved from 249.694 LSB to 249.639 LSB. That is 0.107 mV at the input for 0.467 mV less
 residue, an integrating gain of 4.4.
+The equaliser lengthens a conversion from the sampling edge to DONE by 0.35 ns at fast and by 0.36 to 0.59 ns
+at slow (46.2 ns at most), and the worst residue at slow falls from 1.11 mV to 0.39 mV.
 
 Runs: reset_residue bench (levels of 0, +0.3, -0.3, +100.3 and -200.7 LSB, the first discarded), fast,
-schematic, for every size above. carry_over bench, fast, schematic, with and without XMEQ.
+schematic, for every size above, and the same conversions at slow. carry_over bench, fast, schematic,
+with and without XMEQ.

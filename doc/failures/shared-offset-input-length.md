@@ -14,8 +14,13 @@ current changes by more than a percent for 2 nm, and a hot, fast device has the 
 | XMC1 threshold (2.52 mV) | 0.57 mV | 0.89 mV |
 | latch 10 input threshold | | below 0.01 mV for 10 mV |
 
+The same length offset moves latch 1 by 2.49 mV at fast_cold, 1.61 mV at typical and 0.80 mV, with the other
+sign, at slow. With the input pair's own threshold mismatch (1.11 mV for the pair) this gives an offset sigma of
+2.8 LSB at fast, 1.9 LSB at fast_cold, 1.3 LSB at typical and 0.8 LSB at slow.
+
 Fix: not made. The input pair must be longer, which adds top-plate capacitance and lowers gm for the same
 area, so range, integration time and the gain rows all move together. A larger cross pair would not help.
 
 Runs: preamp_offset and preamp_offset_latch1 benches (direct decisions, gate sources of +-5 mV and length offsets of
 +-2 nm), latch_division bench, latch1_threshold with mismatch samples 1 to 4, all fast, schematic.
+preamp_offset_input bench at fast_cold, typical and slow, schematic.
