@@ -20,7 +20,9 @@ sign, at slow. With the input pair's own threshold mismatch (1.11 mV for the pai
 
 Fix: not made. The input pair must be longer, which adds top-plate capacitance and lowers gm for the same
 area, so range, integration time and the gain rows all move together. A larger cross pair would not help.
+With the input pair at w=120u l=0.26u the same length offset moved latch 1 by 0.48 mV at the fast corner, and
+the estimate fell to 0.45 LSB. That netlist has not been run through the gain, quantizer or converter benches.
 
 Runs: preamp_offset and preamp_offset_latch1 benches (direct decisions, gate sources of +-5 mV and length offsets of
 +-2 nm), latch_division bench, latch1_threshold with mismatch samples 1 to 4, all fast, schematic.
-preamp_offset_input bench at fast_cold, typical and slow, schematic.
+preamp_offset_input bench at fast_cold, typical and slow, schematic, and at fast with the longer input pair.
