@@ -17,15 +17,10 @@ setup:
 
 netlists: $(NETLISTS) build/netlist/quantizer.spice
 
-# the equaliser is added to the preamplifier until its schematic carries it
-EQUALISER := XMEQ XP PRE XN VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
 # the drawn quantizer's schematic: its subckt without the estimated wire loads, and its leaf cells
 build/netlist/quantizer.spice: spice/quantizer.spice build/netlist/preamp.spice build/netlist/latch.spice build/netlist/ready.spice
 	sed -e '/^x[a-z0-9]*_w /d' -e '/^\.include spice\/wires/d' spice/quantizer.spice >$@
-	if grep -q '^XMEQ ' build/netlist/preamp.spice; then cat build/netlist/preamp.spice; \
-	else sed '/^\.ends/i $(EQUALISER)' build/netlist/preamp.spice; fi >>$@
-	cat build/netlist/latch.spice build/netlist/ready.spice >>$@
+	cat build/netlist/preamp.spice build/netlist/latch.spice build/netlist/ready.spice >>$@
 
 layout: build/layout/quantizer.gds
 

@@ -8,7 +8,7 @@ array set size {
     preamp.XMR2   {1 0.13}
     preamp.XMC1   {12 0.2}
     preamp.XMC2   {12 0.2}
-    preamp.XMEQ   {2 0.13}
+    preamp.XMEQ   {4 0.13}
     preamp.XMS    {1 0.13}
     preamp.XMB1N  {1 0.13}
     preamp.XMB1P  {2 0.13}
