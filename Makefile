@@ -48,7 +48,7 @@ test: netlists
 	python3 -m pytest -q tests
 
 # signoff runs one bench per core, so each bench runs its own decks one at a time
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do FOYSAR_WORKERS=1 signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 

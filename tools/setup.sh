@@ -8,11 +8,15 @@ if ! command -v make >/dev/null; then
 fi
 
 missing=()
-for tool in xschem ngspice signoff python3; do
+for tool in xschem ngspice magic signoff python3; do
   command -v "$tool" >/dev/null || missing+=("$tool")
 done
 if ((${#missing[@]})); then
   echo "setup: not on PATH: ${missing[*]}" >&2
+  exit 1
+fi
+if ! "${PYTHON_EXE:-python3}" -c 'import pya' 2>/dev/null; then
+  echo "setup: ${PYTHON_EXE:-python3} has no klayout module (pya)" >&2
   exit 1
 fi
 if [ ! -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ]; then

@@ -69,12 +69,11 @@ tracks.
 The ten rppd segments are extracted as ten devices, each with its own contact resistance, where the
 schematic has one. LVS merges them.
 
-## Equaliser
+## Equaliser and delay capacitor
 
-The preamplifier carries the NMOS equaliser XMEQ between XP and XN, gate on PRE, w=2 µm and
-l=0.13 µm. Until the preamplifier's schematic carries it, the build adds the same device to the
-schematic netlist used for LVS and simulation (EQUALISER in the Makefile), and both that line and
-size(preamp.XMEQ) in the script must change together.
+The preamplifier carries the NMOS equaliser XMEQ between XP and XN, gate on PRE, w=4 µm and
+l=0.13 µm, and each ready cell's delay capacitor is 4.5 µm square. Both sizes are set once at the
+top of the script and must follow the schematics.
 
 ## Sign-off
 
