@@ -6,13 +6,17 @@ and the plan, and a second set of cases was raised later from a reading of both.
 worked as a concrete case. The table keeps the failing case, its severity, the fix, and the bench
 or run that covers it. A case marked open has a row in ``signoff/pending``.
 
-Two departures from the reviewed plan came from simulation rather than review, and each has a note
-in ``doc/failures``. The plain integrating preamplifier reached a gain of only 4.1 to 4.9 at the
-fast corner with 0.02 V input common mode, so a cross-coupled NMOS pair was added on its outputs
-and the latch input devices shrank to 2 µm². This change has had no review of its own and stands
-in the pending list. The MSB bottom plate settles in 1.0 to 1.36 ns, not 0.6 ns, because the 50 Ω
-reference source must recharge the array after each step, so the ready delay covers less than
-twice the settling time.
+Four departures from the reviewed plan came from simulation rather than review, and each has a
+note in ``doc/failures``. The plain integrating preamplifier reached a gain of only 4.1 to 4.9 at
+the fast corner with 0.02 V input common mode, so a cross-coupled NMOS pair was added on its
+outputs and the latch input devices shrank to 2 µm². An equaliser between the preamplifier's
+outputs now clears the previous decision in reset. The off sampling switches have their gates
+kicked below VSS in hold. The MSB bottom plate settles in 1.0 to 1.36 ns, not 0.6 ns, because the
+50 Ω reference source must recharge the array after each step, so the ready delay capacitor grew
+to 4.5 µm square. These changes had a review of their own, whose findings follow the table of the
+first cut.
+
+Cases DR16 to DR24 came from a reading of the first cut, its netlists, benches and notes.
 
 .. list-table::
    :header-rows: 1
@@ -113,12 +117,98 @@ twice the settling time.
        the droop instead of cancelling it, and the sign follows the first decision. A droop read
        in sample_hold, where the DAC never steps, misses it.
      - serious
-     - still open. The droop is now measured through zero-volt probes in whole fast-corner
-       conversions for both first decisions. It is 0.80 LSB against the plan's 0.1 LSB hold
-       budget, so the switches need a lower off leakage (a stacked or gate-underdriven off
-       switch), and the model must take a droop that follows the first decision.
-     - ``hold_droop`` bench at fast (row hold_droop, pending)
+     - the gates of both off switches are kicked below VSS in hold by a capacitor whose bottom
+       swings from VDD to VREF, so no off switch sees more than VDD. The droop at fast fell from
+       0.796 to 0.054 LSB (0.033 LSB at typical). The model must still take a droop that follows
+       the first decision.
+     - ``hold_droop`` bench at fast (row hold_droop, met)
    * - DR16
+     - The mismatch bench took each threshold as the zero of the line through a latch's early
+       imbalance at ±3 LSB. Behind the regenerative stage both probes are large signals. At
+       typical, sample 1, the bench gave 0.50 to 1.10 LSB while direct decisions every 0.06 LSB
+       put the flips between 0.0 and 0.48 LSB in another order.
+     - serious
+     - thresholds from decisions alone. Each round converts once, and a capacitor stepped with
+       the common mode moves the difference that the next latch sees, so every latch is bisected
+       on its own to a bracket of 0.08 LSB in five rounds. Checked against plain conversions at
+       the found threshold ±0.05 LSB: at typical, samples 1 and 2, every latch decided 0 below
+       and 1 above (20 of 20). Fast: see the threshold check below.
+     - ``mismatch`` bench (row threshold_spread), ``make threshold-check``
+   * - DR17
+     - After each decision XP and XN stood a full swing apart and one 1 µm reset a side had only
+       the ready delay to clear it. At fast, XP − XN when the reset ended reached 2.8 mV, with the
+       sign of the previous decision.
+     - serious at fast
+     - equaliser XMEQ (4 µm / 0.13 µm) between XP and XN while PRE is high. Residue at fast
+       2.71 mV before, 0.380 mV after, 0.049 LSB referred to the input through an integrating
+       gain of 4. Checked by decisions: latch 2's threshold after a first decision of 1 and of 0
+       is ±249.640 LSB, centred to 0.001 LSB, and it moved 0.055 LSB for 0.467 mV less residue
+       (gain 4.4, so the divisor of 4 is about 10% conservative).
+     - row reset_residue (fast), ``carry_over`` study
+   * - DR18
+     - The gain rows drive 1 mV, where the stage has regenerated, so they do not bound how far a
+       latch's own offset is divided.
+     - serious, margin unknown
+     - 10 mV in series with one input device of latch 10 at fast, 0.02 V common mode, moved its
+       threshold by ±0.0041 LSB, within the bisection step: a division of at least 1,000
+       against 13 needed.
+     - row latch_offset_division (fast)
+   * - DR19
+     - The cross pair's offset is divided by the integrating gain at each decision's common mode,
+       so it differs between latch 1 and latch 10.
+     - erodes threshold_spread
+     - one sigma of the cross pair's threshold mismatch moves latch 1 by 0.57 to 0.64 mV and
+       latch 10 by 0.89 mV at fast, about 0.15 LSB apart. No change needed while the spread holds.
+     - ``preamp_offset`` study, ``mismatch`` bench
+   * - DR20
+     - A latch 6 input device at half width moves that latch by far less than 0.4 LSB behind the
+       regenerative stage, so the planned fault would not move the model's SNDR.
+     - fault without effect
+     - the fault is one unit capacitor of one bit left unconnected in one array, built with the
+       model
+     - pending (fault_unit_capacitor)
+   * - DR21
+     - signoff runs one bench per core and each command bench started eight ngspice processes,
+       so up to 64 shared 8 cores and CI took 82 minutes.
+     - serious for CI's 120 minutes
+     - one worker count, FOYSAR_WORKERS, set to 1 by ``make check``; every core when a bench runs
+       alone
+     - CI wall time in the README
+   * - DR22
+     - The typical staircase has 524.2 codes a volt, about 1.95 V peak to peak, so a nominal
+       2 Vpp sine clips the model's record.
+     - minor
+     - the staircase bench prints full_scale_vpp at every corner
+     - ``staircase`` bench
+   * - DR23
+     - The ready delay is an RC of rppd and cap_cmim while the settling it covers is set by
+       transistors and the 50 Ω reference, so at fast the MSB step can still be settling when the
+       next latch fires.
+     - serious
+     - the settling error at every enable is extrapolated from the plates' tail before it, while
+       the preamplifier is still in reset (its integration kicks the plates by several LSB). At
+       fast the first step left 0.32 LSB (0.26 at fast_cold) against 0.25, so the ready delay
+       capacitor grew from 4 to 4.5 µm square. After that the settling bench gave 0.055 LSB at
+       fast and 0.033 at fast_cold (0.082 at slow, run with the smaller capacitor). Checked at
+       typical, before the change, against the same conversions with every ready delay
+       stretched, where the plates settle fully: the largest direct error was 0.047 LSB and the
+       largest estimate 0.109 LSB. Every tail that was not exponential was bounded, and the
+       exponential estimates fell short of the direct error by 0.019 LSB at most.
+     - row settle_error (every corner, staircase), ``settling`` and ``settling_check`` studies,
+       crossings below
+   * - DR24
+     - The mean of the ten thresholds varied between samples with σ 2.8 LSB at fast and 0.36 at
+       slow.
+     - serious for the datasheet
+     - traced by direct decisions with one sigma of each mismatch on one device. The input pair's
+       length mismatch (2 nm on l=0.13 µm) moves latch 1 by 3.70 mV at fast, 1.61 mV at typical
+       and 0.80 mV at slow, and dominates. The stage does not regenerate before it integrates, so
+       the cross pair is not the cause. Not reduced: a longer input pair (120 µm / 0.26 µm cut the
+       term to 0.48 mV in one scratch run) adds top-plate capacitance and moves range, timing and
+       gain together. Offset σ estimate 2.8 LSB fast, 1.9 fast_cold, 1.3 typical, 0.8 slow; four
+       fast samples gave 3.0 LSB rms. The mismatch bench prints each sample's offset.
+     - ``preamp_offset`` and ``latch1_threshold`` studies, ``mismatch`` bench (offset_lsb)
+   * - DR25
      - Second reading. With top-plate sampling the code follows the charge on Cp at the sampled
        voltage, and most of Cp was planned as PMOS gate, whose capacitance moves with voltage. A
        150/90 fF step would give a third harmonic near -60 dBc, which neither sfdr nor a model
