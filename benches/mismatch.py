@@ -19,7 +19,7 @@ from tools import search, waveform  # noqa: E402
 LATCHES = 10
 MULTIPLIER = {8: 8, 7: 4, 6: 2}
 RESOLUTION_LSB = 0.08
-FIRST_STEP_LSB = 0.5
+FIRST_STEP_LSB = 1.0
 MAX_ROUNDS = 14
 SMALLEST_STEP_LSB = 0.002
 

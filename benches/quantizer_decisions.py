@@ -15,7 +15,6 @@ from tools import search, waveform  # noqa: E402
 
 START = 30.5e-9
 TRACK_END = 30e-9
-POINTS_PER_ROUND = 2
 
 
 def subckt(text, name):
@@ -150,5 +149,5 @@ def threshold(corner, name, latch, common_mode, low, high, resolution, extra="",
         rounds[0] += 1
         return decisions(corner, f"{name}/round{rounds[0]}", latch, common_mode, levels, extra, top)
 
-    points = max(POINTS_PER_ROUND, run.workers())
-    return search.parallel_bisect(decide_many, low, high, resolution, points, max_rounds=12)
+    # plain bisection when decks run one at a time, the fewest decks; else a round fills the cores
+    return search.parallel_bisect(decide_many, low, high, resolution, run.workers(), max_rounds=16)
