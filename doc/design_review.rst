@@ -47,7 +47,8 @@ Cases DR16 to DR24 came from a reading of the first cut, its netlists, benches a
        0.02 V, 0.6 to 3 LSB over a conversion, and no row would see it.
      - serious
      - an equal dummy off-switch from the other input on each plate; droop measured and given to
-       the model
+       the model. Since the first cut the gates of both off switches are kicked below VSS in hold
+       (DR15).
      - ``boost_hold`` bench (droop at fast), ``staircase`` at fast
    * - DR4
      - The CI budget assumed too few time points per decision.
