@@ -220,3 +220,139 @@ Cases DR16 to DR24 came from a reading of the first cut, its netlists, benches a
        switches, DAC and preamplifier, gives an HD3 of -107.6 dBc at typical. The model, not
        built yet, must still take this curve rather than a constant Cp.
      - ``topplate_charge`` bench (row topplate_hd3, typical, slow and fast)
+
+Crossed corners
+---------------
+
+The locked corners do not cross process, supply, temperature and passives against each other. Each
+block's shortest bench ran once at the corners below, on the schematic, from
+``studies/studies.toml`` by ``make crossings`` (benches settling, preamp_gain, quantizer,
+driver_settling, latch_load and boost_hold). The rows they print are the project's rows, read
+here. Every row held as at the locked corners (driver_settling and switch_stress are open there
+too), except the settling run at fast_long_delay.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 12 10 10 10 10 18
+
+   * - corner
+     - preamp gain, latch 1 / 10
+     - quantizer wrong / missing
+     - driver settling (ns)
+     - switch Ron (Ω)
+     - switch stress (V)
+     - boost track (µs)
+     - settle error at enable (LSB)
+   * - slow_hot (ss, 1.08 V, 125 C, wcs)
+     - 89.5 / 86.3
+     - 0 / 0
+     - 1.38
+     - 29.6
+     - 1.52
+     - 40, the whole run
+     - 0.189
+   * - fast_low_hot (ff, 1.08 V, 125 C, bcs)
+     - 118.6 / 40.2
+     - 0 / 0
+     - 1.06
+     - 25.4
+     - 1.44
+     - 6.60
+     - 0.030
+   * - fast_low_cold (ff, 1.08 V, -40 C, bcs)
+     - 90.3 / 71.4
+     - 0 / 0
+     - 1.05
+     - 21.9
+     - 1.54
+     - 40
+     - 0.030
+   * - slow_fast (sf, 1.2 V, 27 C)
+     - 136.9 / 32.3
+     - 0 / 0
+     - 1.14
+     - 19.9
+     - 1.63
+     - 40
+     - 0.113
+   * - fast_slow (fs, 1.2 V, 27 C)
+     - 138.8 / 146.6
+     - 0 / 0
+     - 1.19
+     - 18.5
+     - 1.58
+     - 40
+     - 0.213
+   * - slow_short_delay (ss, 1.08 V, -40 C, bcs)
+     - 69.9 / 112.7
+     - 0 / 0
+     - 1.20
+     - 28.7
+     - 1.60
+     - 40
+     - 0.019
+   * - fast_long_delay (ff, 1.32 V, -40 C, wcs)
+     - 130.6 / 83.7
+     - 0 / 0
+     - 1.13
+     - 14.3
+     - 1.67
+     - 40
+     - wrong codes
+
+latch_load balance stayed under 0.036 fF everywhere. The switch resistance at slow_hot, 29.6 Ω, is
+within 0.4 Ω of the 30 Ω budget, which the project row checks only at fast.
+
+The crossing of DR23, slow transistors with the shortest RC delay (slow_short_delay), settles to
+0.019 LSB when each latch fires. The opposite crossing fails. At fast_long_delay the settling
+bench converts +0.93, -0.93 and +0.31 V to 959, 23 and 567 instead of 999, 24 and 674, and with
+the earlier 4 µm delay capacitor to 997, 19 and 671. In the first conversion decision 3 steps the
+plates by 64 LSB, then about half of that step comes back before latch 4 fires, and latch 4 decides
+0 against a residue of +70 LSB and decides at once. The settling check at fast_cold, which
+stretches every ready delay 2.25 times, gives wrong codes in the same way (696 for 999). A long
+ready delay on fast, cold transistors therefore upsets a decision that was already taken. The cause
+is not found yet, and the case stands in the pending list (crossing_fast_long_delay).
+
+Review of the changes
+---------------------
+
+The four changes to the plan (the cross-coupled pair, the equaliser, the hold underdrive and the
+longer ready delay) were reviewed by one reviewer who had only the specification, the plan, a
+description of the changes and the leaf netlists before and after them. The reviewer simulated the
+cases with stand-ins for the DAC, its drivers and the wire loads, which were not part of the
+material, so whole-converter figures of the review leave those out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 30 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - CR1
+     - Hold underdrive, fast corner, full-scale input (INP 0.975 V, INN 0.025 V). In hold the switch
+       gate floats at its kicked level of -0.24 V. The MSB step pulls TOPP from 0.98 to 0.42 V and
+       couples into the floating gate, which falls to -0.426 V. XMSWITCH then has 1.40 V from gate
+       to input and XMUNDERPROTECT 1.33 V from gate to drain, for 0.37 ns in every conversion,
+       against the 1.32 V supply. The steady hold level is 1.28 V.
+     - minor
+     - open: limit the kick (smaller CKICK1 and CKICK2) or clamp UNDER so that the gate stays
+       above about -0.30 V through the step, then repeat the case. boost_hold does not see it,
+       because its plates never step.
+     - pending (review_switch_gate_step)
+
+Cases worked that did not fail, each a whole-converter or switch deck of the review: the boost held
+in track at slow and fast (gate 1.991 and 2.172 V, against 1.988 and 2.200 V before); the kick
+reaching -0.24 V within 1 ns of the clock edge on both plates alike; hold drift at fast over 60 ns
+of 0.01 mV against 3.2 mV before; static sampled nonlinearity at fast of 0.025 mV at most against
+0.145 mV; HD3 of a -0.5 dBFS sine at 63/128 of the rate of -84.8 dBc at fast and -82.9 dBc at
+fast_cold; junction forward bias on the kicked node moving it 20 mV in 64 ns at 125 C; the
+latch 5 offset divided by more than 50 at fast with 0.02 V common mode; XP and XN within 1 mV at
+each integration start at typical; conversion time at slow of 44.5 ns at -40 C and 44.9 ns at
+125 C; correct codes at typical, fast and fast_cold; the MSB step moving the plates by 0.05 LSB in
+the last 0.2 ns before latch 2 fires at fast_cold. At fast_cold the preamplifier's integration moves
+the plates by up to 0.78 LSB for latch 2, depending on the DAC state. That disturbance is part of
+each latch's threshold as the mismatch bench measures it, and of the staircase. No mismatch run,
+staircase or spectrum was part of the review.
