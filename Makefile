@@ -47,9 +47,15 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 test: netlists
 	python3 -m pytest -q tests
 
-# signoff runs one bench per core, so each bench runs its own decks one at a time
+# signoff runs one bench per core, so each bench runs its own decks one at a time; the
+# configurations run side by side, so the short one does not wait for the long one
 signoff: netlists layout
-	@status=0; for config in $(CONFIGS); do FOYSAR_WORKERS=1 signoff run $$config || status=1; done; \
+	@mkdir -p build
+	@pids=""; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  FOYSAR_WORKERS=1 signoff run $$config >build/$$name.signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 check: setup

@@ -18,8 +18,9 @@ from tools import search, waveform  # noqa: E402
 
 LATCHES = 10
 MULTIPLIER = {8: 8, 7: 4, 6: 2}
-RESOLUTION_LSB = 0.08
-FIRST_STEP_LSB = 1.0
+RESOLUTION_LSB = 0.5
+FINE_RESOLUTION_LSB = 0.08
+FIRST_STEP_LSB = 0.5
 MAX_ROUNDS = 14
 SMALLEST_STEP_LSB = 0.002
 
@@ -138,9 +139,23 @@ def read_round(waves, vdd):
     return seen, decisions
 
 
-def search_thresholds(corner):
-    """Each latch's threshold in LSB of differential input, one conversion a round."""
-    found = search.BracketSearch(LATCHES, 0.0, FIRST_STEP_LSB, RESOLUTION_LSB)
+def first_guess(corner):
+    """Threshold centre in LSB from one conversion of the converter at zero input.
+
+    The ten thresholds lie close together, so the code of a zero input finds them to about 1 LSB
+    and saves the search its walk out to a large shared offset.
+    """
+    path = corner.folder / "guess" / "guess.sp"
+    run.run_decks([(path, run.converter_deck(corner, [0.0], path.with_name("waves.txt"), "threshold centre"))])
+    ((code, decided),) = run.read_codes(waveform.read(path.with_name("waves.txt")), [0], corner.vdd)
+    if decided is None:
+        raise BenchError("the conversion at zero input did not finish")
+    return 511.5 - code
+
+
+def search_thresholds(corner, resolution=RESOLUTION_LSB):
+    """Brackets of each latch's threshold in LSB of differential input, one conversion a round."""
+    found = search.BracketSearch(LATCHES, first_guess(corner), FIRST_STEP_LSB, resolution)
 
     # the first round steers nothing, and gives the difference each latch sees for the input itself
     kick = None
@@ -156,19 +171,23 @@ def search_thresholds(corner):
         if found.done():
             break
     else:
-        raise BenchError(f"thresholds not found within {RESOLUTION_LSB} lsb in {MAX_ROUNDS} rounds: {found.widths()}")
+        raise BenchError(f"thresholds not found within {resolution} lsb in {MAX_ROUNDS} rounds: {found.widths()}")
     print(f"rounds = {number + 1}")
     print(f"contradictions = {found.contradictions}")
-    return found.thresholds()
+    return found
 
 
 def main():
     corner = run.Corner.from_environment()
-    thresholds = search_thresholds(corner)
+    found = search_thresholds(corner)
+    thresholds = found.thresholds()
     for latch, threshold in enumerate(thresholds, 1):
         print(f"threshold_latch{latch}_lsb = {threshold:.4f}")
+    print(f"bracket_lsb = {max(found.widths()):.4f}")
     print(f"offset_lsb = {sum(thresholds) / LATCHES:.4f}")
-    print(f"spread_lsb = {max(thresholds) - min(thresholds):.4f}")
+
+    # the spread is bounded from the brackets' outer ends, so it can only read high
+    print(f"spread_lsb = {max(found.high) - min(found.low):.4f}")
     print(f"cpu_min = {run.cpu_minutes():.2f}")
 
 

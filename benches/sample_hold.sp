@@ -50,8 +50,8 @@ xstart_p vdd start vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=
 .control
 save v(topp) v(topn) v(start) v(xswp.switch_gate) v(xswn.switch_gate)
 
-* full and half amplitude
-foreach amplitude 0.5 0.25
+* full amplitude; the half-amplitude record that shows the spur is distortion runs outside CI
+foreach amplitude 0.5
   alterparam amp = $amplitude
   reset
   set scale = full

@@ -10,17 +10,19 @@ from tools import fit, settling, waveform  # noqa: E402
 
 LEVELS = 64
 SPAN = 0.95
-DECKS = 8
+MOST_DECKS = 8
 
 
 def main():
     corner = run.Corner.from_environment()
     levels = [-SPAN + 2 * SPAN * index / (LEVELS - 1) for index in range(LEVELS)]
 
-    # deck k converts every eighth level, after one discarded conversion at midscale
+    # deck k converts every n-th level, after one discarded conversion at midscale; one deck a
+    # worker, since a deck that runs alone wastes nothing but its first conversion
+    count = max(1, min(MOST_DECKS, run.workers()))
     decks = []
-    for deck in range(DECKS):
-        mine = levels[deck::DECKS]
+    for deck in range(count):
+        mine = levels[deck::count]
         path = corner.folder / f"deck{deck}" / "staircase.sp"
         text = run.converter_deck(corner, [0.0] + mine, path.with_name("waves.txt"), f"staircase deck {deck}")
         decks.append((path, text))
@@ -30,14 +32,14 @@ def main():
     times, powers, settle, irregular, points = [], [], [], 0, 0
     for deck, (path, _) in enumerate(decks):
         waves = waveform.read(path.with_name("waves.txt"))
-        periods = range(1, len(levels[deck::DECKS]) + 1)
-        for index, (code, decided) in zip(range(deck, LEVELS, DECKS), run.read_codes(waves, periods, corner.vdd)):
+        periods = range(1, len(levels[deck::count]) + 1)
+        for index, (code, decided) in zip(range(deck, LEVELS, count), run.read_codes(waves, periods, corner.vdd)):
             codes[index] = code
             times.append(decided)
         powers.append(run.supply_power(waves, corner, periods[0], periods[-1]))
-        errors, count = run.settle_errors(waves, periods, corner.vdd)
+        errors, tails = run.settle_errors(waves, periods, corner.vdd)
         settle += errors
-        irregular += count
+        irregular += tails
         points += run.run_statistics(logs[deck])[0]
 
     print("level  input_v  code")
@@ -55,7 +57,7 @@ def main():
     finished = [decided for decided in times if decided is not None]
     if finished:
         print(f"slowest_ns = {max(finished) * 1e9:.3f}")
-    print(f"time_points_per_conversion = {points / (LEVELS + DECKS):.0f}")
+    print(f"time_points_per_conversion = {points / (LEVELS + count):.0f}")
     print(f"cpu_min = {run.cpu_minutes():.2f}")
 
 

@@ -41,7 +41,7 @@ def direct_decisions(waves, periods, vdd):
 
 def main():
     corner = run.Corner.from_environment()
-    thresholds = mismatch.search_thresholds(corner)
+    thresholds = mismatch.search_thresholds(corner, mismatch.FINE_RESOLUTION_LSB).thresholds()
     for latch, threshold in enumerate(thresholds, 1):
         print(f"threshold_latch{latch}_lsb = {threshold:.4f}")
 

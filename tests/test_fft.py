@@ -80,9 +80,9 @@ def test_command_line(name, code):
         assert "sfdr_db = 70.0" in run.stdout
 
 
-def run_post(directory):
+def run_post(directory, *arguments):
     environment = dict(os.environ, SIGNOFF_DIR=str(directory))
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "sample_hold_fft.py")],
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "sample_hold_fft.py"), *arguments],
                           capture_output=True, text=True, env=environment)
 
 
@@ -92,10 +92,21 @@ RECORDS = ("full", "half", "late_full")
 def test_sample_hold_post_reads_every_record(tmp_path):
     for record in RECORDS:
         shutil.copy(CASES / "fft_hd3_indexed.txt", tmp_path / f"held_{record}.txt")
-    run = run_post(tmp_path)
+    run = run_post(tmp_path, "--half")
     assert run.returncode == 0
     assert "sfdr_db = 70.00" in run.stdout
     assert "spur_fall_db = 0.00" in run.stdout
+
+
+def test_sample_hold_post_needs_no_half_record_unless_asked(tmp_path):
+    for record in ("full", "late_full"):
+        shutil.copy(CASES / "fft_hd3_indexed.txt", tmp_path / f"held_{record}.txt")
+    run = run_post(tmp_path)
+    assert run.returncode == 0
+    assert "sfdr_db = 70.00" in run.stdout
+    assert "spur_fall_db" not in run.stdout
+    assert run_post(tmp_path, "--half").returncode != 0
+    assert run_post(tmp_path, "--quarter").returncode != 0
 
 
 @pytest.mark.parametrize("record", RECORDS)
@@ -106,6 +117,6 @@ def test_sample_hold_post_fails_on_a_bad_record(tmp_path, record, case):
             shutil.copy(CASES / "fft_hd3_indexed.txt", tmp_path / f"held_{other}.txt")
     if case:
         shutil.copy(CASES / case, tmp_path / f"held_{record}.txt")
-    run = run_post(tmp_path)
+    run = run_post(tmp_path, "--half")
     assert run.returncode != 0
     assert "sfdr_db" not in run.stdout
