@@ -22,7 +22,7 @@ LSB = 2.0 / 1024
 OUTPUTS = [f"d{bit}" for bit in range(9, -1, -1)]
 PLATES = ["v(xadc.topp)", "v(xadc.topn)"]
 ENABLES = [f"v(xadc.xq.en{latch})" for latch in range(2, 11)]
-SETTLE_SPACING = 200e-12
+SETTLE_SPACING = 100e-12
 
 # settling runs: near both ends of the range and one inside, after the discarded first conversion
 SETTLING_LEVELS = [0.0, 0.93, -0.93, 0.31]

@@ -186,15 +186,16 @@ Cases DR16 to DR24 came from a reading of the first cut, its netlists, benches a
        transistors and the 50 Ω reference, so at fast the MSB step can still be settling when the
        next latch fires.
      - serious
-     - the settling error at every enable is extrapolated from the plates' tail before it, while
-       the preamplifier is still in reset (its integration kicks the plates by several LSB). At
-       fast the first step left 0.32 LSB (0.26 at fast_cold) against 0.25, so the ready delay
-       capacitor grew from 4 to 4.5 µm square. After that the settling bench gave 0.055 LSB at
-       fast and 0.033 at fast_cold (0.082 at slow, run with the smaller capacitor). Checked at
-       typical, before the change, against the same conversions with every ready delay
-       stretched, where the plates settle fully: the largest direct error was 0.047 LSB and the
-       largest estimate 0.109 LSB. Every tail that was not exponential was bounded, and the
-       exponential estimates fell short of the direct error by 0.019 LSB at most.
+     - the settling error at every enable is extrapolated from the plates' tail over the last
+       0.2 ns before it, while the preamplifier is still in reset (its integration kicks the
+       plates by several LSB). At fast the first step left 0.32 LSB (0.26 at fast_cold) against
+       0.25 with the 4 µm delay capacitor, so the capacitor grew to 4.5 µm square. After that the
+       settling bench gave 0.016 LSB at fast and 0.067 at fast_cold, and the typical staircase
+       0.055 LSB over its 64 conversions. Checked at typical, before the change, against the same
+       conversions with every ready delay stretched so that the plates settle fully: the largest
+       direct error was 0.047 LSB, the largest estimate 0.058 LSB, and no estimate fell short of
+       its direct error by more than 0.009 LSB. An earlier 0.4 ns window read the MSB tail twice
+       too high (0.109 LSB for the same edge).
      - row settle_error (every corner, staircase), ``settling`` and ``settling_check`` studies,
        crossings below
    * - DR24

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tools import settling  # noqa: E402
 
 TAU = 200e-12
-SPACING = 200e-12
+SPACING = 100e-12
 
 
 def step_response(step_at, height, final=0.0):
@@ -57,13 +57,21 @@ def test_a_growing_tail_is_not_exponential():
     assert not exponential and error == pytest.approx(-0.9)
 
 
+def test_a_slow_drift_is_charged_with_both_changes_not_extrapolated():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    values = np.array([0.0, 0.0, 0.004, 0.0077])
+    error, exponential = settling.tail_error(time, values, 3e-9, 1e-9)
+    assert not exponential
+    assert error == pytest.approx(-3 * 0.0077)
+
+
 def test_worst_keeps_sign_in_both_orders():
     assert settling.worst([0.1, -0.3, 0.2]) == -0.3
     assert settling.worst([-0.1, 0.3, -0.2]) == 0.3
     assert settling.worst([0.3, -0.1]) == settling.worst([-0.1, 0.3])
 
 
-@pytest.mark.parametrize("fire, spacing", [(0.2e-9, SPACING), (6e-9, SPACING), (float("nan"), SPACING), ("2n", SPACING), (2e-9, 0.0)])
+@pytest.mark.parametrize("fire, spacing", [(0.1e-9, SPACING), (6e-9, SPACING), (float("nan"), SPACING), ("2n", SPACING), (2e-9, 0.0)])
 def test_bad_times_fail(fire, spacing):
     time, values = step_response(1e-9, 0.48)
     with pytest.raises(settling.SettlingError):

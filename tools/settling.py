@@ -7,6 +7,10 @@ import numpy as np
 
 OVERSHOOT_MARGIN = 3.0
 
+# a tail that keeps more than this fraction over one spacing is a slow drift (droop), not settling,
+# and the extrapolation would run away on it
+RATIO_LIMIT = 0.8
+
 
 class SettlingError(ValueError):
     pass
@@ -29,8 +33,8 @@ def tail_error(time, values, fire, spacing):
 
     Three samples, at fire - 2 spacing, fire - spacing and fire, give the tail's ratio over one
     spacing (Aitken's extrapolation). A tail that turns back has overshot and is charged with three
-    times its last change; one that grows with three times both changes. Against plates given time
-    to settle, at typical, these bounds held at every enable. Returns (error, exponential).
+    times its last change; one that grows, or drifts too slowly to be settling, with three times
+    both changes. Returns (error, exponential).
     """
     time, values = _vectors(time, values)
     for value, name in ((fire, "fire"), (spacing, "spacing")):
@@ -45,7 +49,7 @@ def tail_error(time, values, fire, spacing):
     if second == 0:
         return 0.0, True
     ratio = second / first if first != 0 else math.inf
-    if 0 < ratio < 1:
+    if 0 < ratio < RATIO_LIMIT:
         return float(-second * ratio / (1 - ratio)), True
     if ratio <= 0:
         return float(-OVERSHOOT_MARGIN * second), False
