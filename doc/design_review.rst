@@ -229,7 +229,8 @@ The locked corners do not cross process, supply, temperature and passives agains
 block's shortest bench ran once at the corners below, on the schematic, from
 ``studies/studies.toml`` by ``make crossings`` (benches settling, preamp_gain, quantizer,
 driver_settling, latch_load and boost_hold). The rows they print are the project's rows, read
-here. Every row held as at the locked corners (driver_settling and switch_stress are open there
+here, and the settling errors are read from the same runs with the final estimate (the last
+0.2 ns before each enable). Every row held as at the locked corners (driver_settling and switch_stress are open there
 too), except the settling run at fast_long_delay.
 
 .. list-table::
@@ -259,7 +260,7 @@ too), except the settling run at fast_long_delay.
      - 25.4
      - 1.44
      - 6.60
-     - 0.030
+     - 0.056
    * - fast_low_cold (ff, 1.08 V, -40 C, bcs)
      - 90.3 / 71.4
      - 0 / 0
@@ -267,7 +268,7 @@ too), except the settling run at fast_long_delay.
      - 21.9
      - 1.54
      - 40
-     - 0.030
+     - 0.067
    * - slow_fast (sf, 1.2 V, 27 C)
      - 136.9 / 32.3
      - 0 / 0
@@ -275,7 +276,7 @@ too), except the settling run at fast_long_delay.
      - 19.9
      - 1.63
      - 40
-     - 0.113
+     - 0.105
    * - fast_slow (fs, 1.2 V, 27 C)
      - 138.8 / 146.6
      - 0 / 0
@@ -283,7 +284,7 @@ too), except the settling run at fast_long_delay.
      - 18.5
      - 1.58
      - 40
-     - 0.213
+     - 0.181
    * - slow_short_delay (ss, 1.08 V, -40 C, bcs)
      - 69.9 / 112.7
      - 0 / 0
@@ -291,7 +292,7 @@ too), except the settling run at fast_long_delay.
      - 28.7
      - 1.60
      - 40
-     - 0.019
+     - 0.016
    * - fast_long_delay (ff, 1.32 V, -40 C, wcs)
      - 130.6 / 83.7
      - 0 / 0
@@ -305,7 +306,7 @@ latch_load balance stayed under 0.036 fF everywhere. The switch resistance at sl
 within 0.4 Ω of the 30 Ω budget, which the project row checks only at fast.
 
 The crossing of DR23, slow transistors with the shortest RC delay (slow_short_delay), settles to
-0.019 LSB when each latch fires. The opposite crossing fails. At fast_long_delay the settling
+0.016 LSB when each latch fires. The opposite crossing fails. At fast_long_delay the settling
 bench converts +0.93, -0.93 and +0.31 V to 959, 23 and 567 instead of 999, 24 and 674, and with
 the earlier 4 µm delay capacitor to 997, 19 and 671. In the first conversion decision 3 steps the
 plates by 64 LSB, then about half of that step comes back before latch 4 fires, and latch 4 decides
