@@ -6,8 +6,8 @@ cap_cmim arrays, and a shared-preamplifier quantizer with ten latches resolves o
 foysar has no trim, so every error given here is untrimmed.
 
 The figures are simulated on the schematic with estimated wire loads, not on a layout, and come
-from the `signoff sim` runs named in the README. The quantizer is drawn (see the quantizer layout
-document), but the converter's benches still simulate its schematic, and the model is not built yet.
+from the runs named in the README. The quantizer is drawn (see the quantizer layout document), but
+the converter's benches still simulate its schematic, and the model is not built yet.
 
 ## Operating conditions
 
@@ -26,8 +26,8 @@ document), but the converter's benches still simulate its schematic, and the mod
 
 | parameter | value | condition |
 |---|---|---|
-| sampling edge to DONE | 30.8 ns (slowest of 64 staircase levels) | typical |
-| sampling edge to DONE, input within 0.5 LSB of the MSB threshold | 45.7 ns at -40 C, 47.0 ns at 125 C | slow, 1.08 V |
+| sampling edge to DONE | 31.0 ns (slowest of 64 staircase levels) | typical |
+| sampling edge to DONE, input within 0.5 LSB of the MSB threshold | 45.7 ns at -40 C, 47.0 ns at 125 C before the ready delay grew by about 0.6 ns a step; not rerun | slow, 1.08 V |
 | longest CLK-high time | 4.8 µs | fast, 125 C, boost within 0.2 V of VDD |
 | shortest CLK-low time that recharges the boost capacitor | 4.2 ns (7.2 ns slow, -40 C) | fast, 125 C |
 | START after the switch gate has fallen | 0.37 ns or more | every corner of sample_hold |
@@ -40,11 +40,13 @@ low, so the first conversion after power-up is invalid.
 
 | parameter | value | condition |
 |---|---|---|
-| staircase error, 64 levels across ±0.95 V, after offset and gain | 0.49 to 0.75 LSB | every corner |
+| staircase error, 64 levels across ±0.95 V, after offset and gain | 0.508 LSB at typical; 0.49 to 0.75 LSB at every corner before the switch, equaliser and delay changes | every corner |
+| full scale | 1.955 V peak to peak (523.7 codes a volt) | typical |
 | sampled-and-held SFDR, 63/128 of the sample rate | 72.4 dB | fast, -40 C (worst of six) |
-| largest threshold difference between latches | 1.10 LSB | worst of 20 mismatch samples at each of typical, slow and fast |
+| largest threshold difference between latches | 0.19 LSB at typical (6 samples), at most 0.39 LSB at fast (2 samples, a bound) | threshold search by decisions; the 20-sample runs have not finished yet |
 | offset, sigma between parts (estimate) | 2.8 LSB fast, 1.9 fast_cold, 1.3 typical, 0.8 slow | from the sensitivity of latch 1 to each preamplifier mismatch |
-| power, VDD and VREF | 175 µW (151 µW slow, 227 µW fast) | typical, 10 MS/s; nothing draws static current |
+| offset, mean of the ten thresholds | 1.9 and 0.7 LSB (typical, samples 1 and 2), 4.4 and 2.0 LSB (fast, samples 1 and 2) | mismatch bench; all four are positive |
+| power, VDD and VREF | 178.3 µW | typical, 10 MS/s; nothing draws static current |
 
 | SNDR | not yet given | from the model, not built |
 
