@@ -86,10 +86,11 @@ come in as a SPICE include, so they stay schematic.
 |---|---|
 | DRC, kit deck | 0 errors |
 | LVS | match |
-| area | 39,607 µm² (619.5 × 63.9 µm) |
+| area | 39,894 µm² |
 | planted fault (centroid strap crossed to TOPN) | caught by LVS |
 
-The quantizer bench on the extracted netlist, 40 decisions a corner:
+The quantizer bench on the extracted netlist, 40 decisions a corner, run with the equaliser at
+2 µm and the delay capacitor at 4 µm (DRC and LVS were repeated after both grew, the bench was not):
 
 | corner | wrong | missing | first decision | last decision, +1 mV at 0.5 V | VDD power |
 |---|---|---|---|---|---|
