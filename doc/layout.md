@@ -20,6 +20,9 @@ capacitors, and meet the cells' port trunks through Via4.
 | ready | 10 | 24.6 × 30.5 | NMOS, PMOS, delay resistor and capacitor |
 | quantizer | 1 | 619.5 × 63.9 | all of the above |
 
+The sizes are those drawn with the 4 µm delay capacitor and the 2 µm equaliser. With the 4.5 µm
+capacitor and the 4 µm equaliser the quantizer covers 39,894 µm².
+
 ## Wiring
 
 Every cell is built from rows of generated devices, each with its own guard ring. NMOS gates face up
