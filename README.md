@@ -42,8 +42,8 @@ in this session (see Simulation cost), so no figure here is marked CI.
 |---|---|---|---|---|---|
 | staircase_typical | 2 LSB | 0.508 LSB (staircase bench, same decks) | typical | sim, staircase | met |
 | staircase | 4 LSB | 0.508 LSB at typical; 0.49 to 0.75 LSB at the other corners before the switch, equaliser and delay changes | every corner | sim, staircase (typical); CI of commit 19a524b | met where run |
-| conversion_time | 60 ns | 45.7 ns at -40 C, 47.0 ns at 125 C before the delay capacitor grew, which adds about 0.6 ns per step | slow | CI of commit 19a524b | not rerun |
-| conversion_time_stretch | 40 ns | as above | slow | | missed (stretch, gates nothing) |
+| conversion_time | 60 ns | 50.3 ns at one of the two temperatures (45.7 and 47.0 ns before the delay capacitor grew) | slow | unfinished `make check` of commit bd0914b | met where run |
+| conversion_time_stretch | 40 ns | 50.3 ns | slow | as above | missed (stretch, gates nothing) |
 | threshold_spread | 2 LSB | 0.06 to 0.19 LSB (typical, samples 1 to 6, 0.08 LSB brackets); 0.25 and 0.39 LSB (fast, samples 1 and 2, bounds from 0.25 LSB brackets) | typical, fast | unfinished `make check` of commit 0c71f66 (typical); sim, mismatch (fast) | met where run |
 | sfdr | 66 dB | 72.4 dB (fast, -40 C) to 83.5 dB (slow, -40 C) | typical, slow, fast at -40 and 125 C | sim, sample_hold | met |
 | sndr | 58 dB | none | | the model is not built | open |
@@ -75,11 +75,12 @@ The project's own rows hold the plan's block budgets and the cases of the design
 | switch_stress | 1.32 V | 1.573 V for about 60 ps | fast | sim, boost_hold | open |
 
 The quantizer is drawn (doc/layout.md) and signed off alone by `signoff/quantizer.toml`: zero DRC
-errors and an LVS match (`signoff run signoff/quantizer.toml --only drc,lvs` on the last commit,
-39,894 µm²). On the extracted netlist the quantizer bench passed at typical, fast and fast_cold but
-missed 14 decisions and took 11 wrong at slow (run before the equaliser grew to 4 µm and the delay
-capacitor to 4.5 µm), because the drawn wiring doubles each decision step. The converter benches
-therefore still simulate the quantizer's schematic with estimated wire loads.
+errors and an LVS match, 39,894 µm² (the unfinished clean-clone `make check` of commit bd0914b).
+In the same run the quantizer bench on the extracted netlist decided all 40 decisions right at
+typical, fast and fast_cold, but missed 14 and took 12 wrong at slow, because the drawn wiring
+doubles each decision step. The converter benches therefore still simulate the quantizer's
+schematic with estimated wire loads. The same run gave a conversion time of 50.3 ns at slow
+(one of its two temperatures had finished).
 
 Every open row is listed with its reason in `signoff/pending`, which also lists the parts not built
 yet (the real-number model and its planted fault), the review's open case and the crossed corner
