@@ -148,7 +148,7 @@ what it costs alone. CPU figures below are from runs on this 8-core machine with
 | bench | runs in `make check` | CPU-minutes of one run | measured at |
 |---|---|---|---|
 | staircase (one deck of 65 conversions under `make check`) | 5 | about 55 | typical, 7 minutes a deck of 9 conversions |
-| mismatch (one converter conversion, then 2 to 5 harness rounds) | 60 | 4.5 (fast, sample 1), 8.8 (fast, sample 2, five rounds) | fast |
+| mismatch (one converter conversion, then 2 to 4 harness rounds) | 60 | 2.8 to 7.0 | typical, clean-clone run of bd0914b |
 | sample_hold (RELTOL 1e-5, full amplitude) | 6 | about 15 alone | from the runs at both amplitudes |
 | quantizer, on the schematic and extracted | 4 and 4 | 6 and about 15 | typical |
 | conversion (one first decision a round, then 3 conversions) | 2 | not measured since the change | |
@@ -161,5 +161,10 @@ sample at 0.08 LSB. The next commits cut the search to 0.5 LSB brackets from a c
 conversion, run each staircase as one deck under `make check`, take the half-amplitude
 sample-and-hold record out of CI (`sample_hold_half` in the studies) and run the two
 configurations side by side. The estimate is then about 95 to 100 minutes on 8 cores, more than
-the 45 minutes aimed at. The clean-clone `make check` of the final commit was started but had not
-finished when this session ended, so no CI wall time can be given yet.
+the 45 minutes aimed at. A clean-clone `make check` of commit bd0914b (the later commits change
+documents, a pending reason and the order of the benches in `signoff/foysar.toml`) was started
+but had not finished when this session ended, so no CI wall time can be given yet. After 25
+minutes its tests had passed, `signoff/quantizer.toml` had ended `SIGNOFF OPEN` (DRC, LVS and the
+strap fault passed, the slow corner's decisions open), and its first mismatch samples had taken 2
+to 4 rounds and 2.8 to 7.0 CPU-minutes each. Later commits list the mismatch bench last in
+`signoff/foysar.toml`, so that signoff starts the long runs first.
