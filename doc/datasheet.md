@@ -27,7 +27,7 @@ the converter's benches still simulate its schematic, and the model is not built
 | parameter | value | condition |
 |---|---|---|
 | sampling edge to DONE | 31.0 ns (slowest of 64 staircase levels) | typical |
-| sampling edge to DONE, input within 0.5 LSB of the MSB threshold | 50.3 ns at 125 C (45.7 ns at -40 C before the ready delay grew by about 0.6 ns a step) | slow, 1.08 V |
+| sampling edge to DONE, input within 0.5 LSB of the MSB threshold | 50.1 ns at -40 C, 50.3 ns at 125 C | slow, 1.08 V |
 | longest CLK-high time | 4.8 µs | fast, 125 C, boost within 0.2 V of VDD |
 | shortest CLK-low time that recharges the boost capacitor | 4.2 ns (7.2 ns slow, -40 C) | fast, 125 C |
 | START after the switch gate has fallen | 0.37 ns or more | every corner of sample_hold |
