@@ -66,7 +66,7 @@ The project's own rows hold the plan's block budgets and the cases of the design
 | quantizer_wrong, _missing | 0 | 0 and 0 | every corner | sim, quantizer | met |
 | reset_residue | 0.1 LSB | 0.049 LSB | fast | sim, reset_residue | met |
 | latch_offset_division | at least 13 | 1,244 (bisected to 0.005 LSB; CI bisects to 0.02 LSB and prints at least 256) | fast | sim, latch_division | met |
-| settle_error | 0.25 LSB | 0.055 LSB (typical staircase); 0.016 (fast) and 0.067 LSB (fast_cold) in the settling bench | every corner | sim, staircase and settling | met where run |
+| settle_error | 0.25 LSB | 0.055 LSB (typical staircase); 0.016 (fast) and 0.067 LSB (fast_cold) in the settling bench | every corner | sim, staircase and settling, read again with the final 0.2 ns estimate | met where run |
 | driver_settling | 0.6 ns | 1.00 to 1.38 ns | every corner | sim, driver_settling | open |
 | hold_droop | 0.1 LSB | 0.054 LSB | fast | sim, hold_droop | met |
 | topplate_hd3 | -72 dBc | -104.4 dBc (slow) at worst, before the switch change | typical, slow, fast | CI of commit 19a524b | not rerun |
