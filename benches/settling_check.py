@@ -11,18 +11,12 @@ import sys
 
 import foysar_run as run
 from foysar_run import BenchError
+from quantizer_decisions import subckt
 
 sys.path.insert(0, str(run.ROOT))
 from tools import settling, waveform  # noqa: E402
 
 STRETCHED_CAP = "w=6.75e-6 l=6.75e-6"
-
-
-def subckt(text, name):
-    match = re.search(rf"^\.subckt {name} .*?^\.ends", text, flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not match:
-        raise BenchError(f"no subckt {name}")
-    return match.group(0)
 
 
 def stretched(corner):
