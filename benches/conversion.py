@@ -10,11 +10,13 @@ from tools import search, waveform  # noqa: E402
 
 BRACKET_LSB = (-16.0, 16.0)
 RESOLUTION_LSB = 0.01
-FIRST_DECISION_NS = 25e-9
+# latch 1 decides about 6 ns after the sampling edge at slow (9.3 ns to EN2), so each bisection deck stops
+# at 14 ns and is refused if EN2 has not risen by then
+FIRST_DECISION_NS = 14e-9
 
 
 def first_decisions(corner, round_number, inputs_lsb):
-    """D9 of the first conversion after the supply ramp, for each input, read well after decision 1."""
+    """D9 of the first conversion after the supply ramp, for each input, read once latch 1 is done."""
     decks = []
     for index, value in enumerate(inputs_lsb):
         path = corner.folder / f"round{round_number}" / f"point{index}" / "first.sp"
@@ -27,6 +29,8 @@ def first_decisions(corner, round_number, inputs_lsb):
     results = []
     for path, _ in decks:
         waves = waveform.read(path.with_name("waves.txt"))
+        if not len(waveform.crossings(waves.time, waves["v(xadc.xq.en2)"], corner.vdd / 2, "rise", run.sample_time(0))):
+            raise BenchError(f"{path}: latch 1 had not decided when the deck stopped")
         results.append(waveform.value_at(waves.time, waves["v(d9)"], waves.time[-1]) > corner.vdd / 2)
     return results
 
@@ -62,6 +66,7 @@ def main():
             decided = run.rise_time(1) - run.sample_time(0)
         slowest = max(slowest, decided)
     print(f"time_ns = {slowest * 1e9:.3f}")
+    print(f"stalled_decks = {len(run.STALLED)}")
     print(f"cpu_min = {run.cpu_minutes():.2f}")
 
 

@@ -27,7 +27,14 @@ SETTLE_SPACING = 100e-12
 # settling runs: near both ends of the range and one inside, after the discarded first conversion
 SETTLING_LEVELS = [0.0, 0.93, -0.93, 0.31]
 LOOSE = ".option method=gear reltol=1e-3"
+# a deck that stalls is run again with wider pivoting, which takes another path through the same
+# circuit, and at reltol 1e-4 only if that stalls too
+PIVOTED = ".option method=gear reltol=1e-3 pivrel=1e-2"
 TIGHT = ".option method=gear reltol=1e-4"
+
+
+# decks of this bench run that stalled and were run again, for its stalled_decks figure
+STALLED = []
 
 
 class BenchError(RuntimeError):
@@ -194,9 +201,16 @@ def run_decks(decks):
                 env=dict(os.environ, OMP_NUM_THREADS="1"),
             )
         text = log.read_text(errors="replace")
-        if "Timestep too small" in text and TIGHT not in path.read_text():
-            # the gear integrator sometimes stalls at reltol 1e-3; the run is repeated once at 1e-4
-            return one((path, path.read_text().replace(LOOSE, TIGHT)))
+        if "Timestep too small" in text:
+            # the stalls at node vref come from the switches' hold circuit (failure note); each is
+            # counted and its log kept
+            deck = path.read_text()
+            for option, fallback in ((LOOSE, PIVOTED), (PIVOTED, TIGHT)):
+                if option + "\n" in deck:
+                    number = len(list(path.parent.glob(f"{path.stem}.stalled*.log")))
+                    log.replace(path.with_suffix(f".stalled{number}.log"))
+                    STALLED.append(path)
+                    return one((path, deck.replace(option + "\n", fallback + "\n")))
         if result.returncode != 0 or "simulation interrupted" in text or "\nError" in text:
             raise BenchError(f"ngspice failed on {path}, see {log}")
         return log

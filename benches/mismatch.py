@@ -188,6 +188,7 @@ def main():
 
     # the spread is bounded from the brackets' outer ends, so it can only read high
     print(f"spread_lsb = {max(found.high) - min(found.low):.4f}")
+    print(f"stalled_decks = {len(run.STALLED)}")
     print(f"cpu_min = {run.cpu_minutes():.2f}")
 
 

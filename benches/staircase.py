@@ -1,4 +1,4 @@
-"""Staircase of 64 levels across +-0.95 V through the whole converter, in eight parallel decks."""
+"""Staircase of 64 levels across +-0.95 V through the whole converter, in eight decks."""
 
 import sys
 
@@ -10,16 +10,17 @@ from tools import fit, settling, waveform  # noqa: E402
 
 LEVELS = 64
 SPAN = 0.95
-MOST_DECKS = 8
+DECKS = 8
 
 
 def main():
     corner = run.Corner.from_environment()
     levels = [-SPAN + 2 * SPAN * index / (LEVELS - 1) for index in range(LEVELS)]
 
-    # deck k converts every n-th level, after one discarded conversion at midscale; one deck a
-    # worker, since a deck that runs alone wastes nothing but its first conversion
-    count = max(1, min(MOST_DECKS, run.workers()))
+    # deck k converts every n-th level, after one discarded conversion at midscale; eight decks even
+    # when they run one at a time, because a deck that stalls is run again at reltol 1e-4 at three
+    # times its cost, and an eighth of the staircase is cheaper to repeat than the whole
+    count = DECKS
     decks = []
     for deck in range(count):
         mine = levels[deck::count]
@@ -58,6 +59,7 @@ def main():
     if finished:
         print(f"slowest_ns = {max(finished) * 1e9:.3f}")
     print(f"time_points_per_conversion = {points / (LEVELS + count):.0f}")
+    print(f"stalled_decks = {len(run.STALLED)}")
     print(f"cpu_min = {run.cpu_minutes():.2f}")
 
 
