@@ -17,6 +17,7 @@ PERIOD = 100e-9
 TRACK = 30e-9
 EDGE = 200e-12
 RAMP = 10e-9
+RAMP_STEP = 0.5e-9
 FIRST_RISE = 20e-9
 LSB = 2.0 / 1024
 OUTPUTS = [f"d{bit}" for bit in range(9, -1, -1)]
@@ -87,6 +88,17 @@ def levels_pwl(levels, sign):
     return " ".join(f"{t:.6g} {v:.9g}" for t, v in points)
 
 
+def ramp(level):
+    """A straight ramp from 0 to level over RAMP, with a corner every RAMP_STEP.
+
+    Each corner is a breakpoint that restarts the step control. Drawn as one segment, the ramp let
+    the integrator take 125 ps steps while devices turned on, and every deck at slow and -40 C
+    stalled at 6.26 ns ('Timestep too small ... trouble with node "vref"').
+    """
+    steps = round(RAMP / RAMP_STEP)
+    return " ".join(f"{RAMP * k / steps:.6g} {level * k / steps:.6g}" for k in range(steps + 1))
+
+
 def deck_head(corner, title, extra=""):
     """Title, models, cells and the converter's netlists, and the supplies behind their impedances.
 
@@ -101,8 +113,8 @@ def deck_head(corner, title, extra=""):
         f".include {ROOT / 'spice' / 'foysar.spice'}",
         extra,
         "",
-        f"vvdd vdd 0 pwl(0 0 {RAMP:.6g} {corner.vdd})",
-        f"vvref vref_source 0 pwl(0 0 {RAMP:.6g} {corner.vref})",
+        f"vvdd vdd 0 pwl({ramp(corner.vdd)})",
+        f"vvref vref_source 0 pwl({ramp(corner.vref)})",
         "rref vref_source vref 50",
     ]
 

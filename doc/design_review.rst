@@ -173,7 +173,12 @@ Cases DR16 to DR24 came from a reading of the first cut, its netlists, benches a
        so up to 64 shared 8 cores and CI took 82 minutes.
      - serious for CI's 120 minutes
      - one worker count, FOYSAR_WORKERS, set to 1 by ``make check``; every core when a bench runs
-       alone
+       alone. The CI run of commit 7edf94c still passed 120 minutes. Converter decks stall now and
+       then at node VREF and were run again at RELTOL 1e-4 at three times their cost, and each
+       staircase was one deck of 65 conversions (failure note on the stall). The staircase now
+       runs as eight decks whatever the worker count, a stalled deck is first run again with pivrel
+       1e-2, the conversion bench's bisection decks stop 14 ns after the sampling edge, and
+       latch_division bisects to 0.1 LSB. WALLTIME
      - CI wall time in the README
    * - DR22
      - The typical staircase has 524.2 codes a volt, about 1.95 V peak to peak, so a nominal
@@ -191,7 +196,11 @@ Cases DR16 to DR24 came from a reading of the first cut, its netlists, benches a
        plates by several LSB). At fast the first step left 0.32 LSB (0.26 at fast_cold) against
        0.25 with the 4 µm delay capacitor, so the capacitor grew to 4.5 µm square. After that the
        settling bench gave 0.016 LSB at fast and 0.067 at fast_cold, and the typical staircase
-       0.055 LSB over its 64 conversions. Checked at typical, before the change, against the same
+       0.055 LSB over its 64 conversions, but that staircase ran on a netlist that still had the
+       4 µm capacitor, and which netlist the settling runs took was not recorded. With 4.5 µm the
+       typical staircase reads 0.342 LSB, because in the last 0.2 ns before an enable the plates
+       turn back by about 0.1 LSB as the quantizer moves, so 325 of 576 tails are not exponential
+       and are bounded high; the row is open. Checked at typical, before the change, against the same
        conversions with every ready delay stretched so that the plates settle fully: the largest
        direct error was 0.047 LSB, the largest estimate 0.058 LSB, and no estimate fell short of
        its direct error by more than 0.009 LSB. An earlier 0.4 ns window read the MSB tail twice
