@@ -194,8 +194,23 @@ def workers():
     return count
 
 
-def run_decks(decks):
-    """Runs each (path, text) deck in its own ngspice process and folder, workers() at once."""
+def stall_time(log):
+    """Time at which a run stopped with 'Timestep too small', or None if it did not."""
+    for line in Path(log).read_text(errors="replace").splitlines():
+        if "Timestep too small" in line:
+            try:
+                return float(line.split("time =")[1].split(",")[0])
+            except (IndexError, ValueError):
+                raise BenchError(f"{log}: unreadable stall line: {line.strip()}") from None
+    return None
+
+
+def run_decks(decks, resume=()):
+    """Runs each (path, text) deck in its own ngspice process and folder, workers() at once.
+
+    A deck whose path is in resume returns its partial log when it stalls, for the caller to go on
+    from there; any other deck that stalls is run again.
+    """
     init = spiceinit()
 
     def one(item):
@@ -213,6 +228,9 @@ def run_decks(decks):
                 env=dict(os.environ, OMP_NUM_THREADS="1"),
             )
         text = log.read_text(errors="replace")
+        if "Timestep too small" in text and path in resume:
+            STALLED.append(path)
+            return log
         if "Timestep too small" in text:
             # the stalls at node vref come from the switches' hold circuit (failure note); each is
             # counted and its log kept

@@ -13,35 +13,61 @@ SPAN = 0.95
 DECKS = 8
 
 
+def convert(corner, levels, jobs):
+    """Codes of the levels that each (name, indices) job converts in one deck, after a discarded
+    conversion at midscale, with decision times, powers, settling errors and run statistics.
+
+    A deck that stalls keeps the conversions it finished, and its other levels go to a new deck,
+    which is run again from the start if it stalls before finishing any.
+    """
+    codes = [None] * LEVELS
+    times, powers, settle, irregular, points, conversions = [], [], [], 0, 0, 0
+    fresh = set()
+    while jobs:
+        decks = []
+        for name, indices in jobs:
+            path = corner.folder / name / "staircase.sp"
+            text = run.converter_deck(corner, [0.0] + [levels[index] for index in indices], path.with_name("waves.txt"), f"staircase {name}")
+            decks.append((path, text))
+        resume = [path for (path, _), (name, _) in zip(decks, jobs) if name not in fresh]
+        logs = run.run_decks(decks, resume)
+
+        remaining = []
+        for (name, indices), (path, _), log in zip(jobs, decks, logs):
+            stopped = run.stall_time(log)
+            done = len(indices)
+            if stopped is not None:
+                done = sum(run.rise_time(period + 1) <= stopped for period in range(1, len(indices) + 1))
+            waves = waveform.read(path.with_name("waves.txt"))
+            periods = range(1, done + 1)
+            for index, (code, decided) in zip(indices, run.read_codes(waves, periods, corner.vdd)):
+                codes[index] = code
+                times.append(decided)
+            if done:
+                powers.append(run.supply_power(waves, corner, periods[0], periods[-1]))
+                errors, tails = run.settle_errors(waves, periods, corner.vdd)
+                settle += errors
+                irregular += tails
+            points += run.run_statistics(log)[0]
+            conversions += done + 1
+            if done < len(indices):
+                follow = f"{name}_{indices[done]}"
+                remaining.append((follow, indices[done:]))
+                if not done:
+                    fresh.add(follow)
+        jobs = remaining
+
+    return codes, times, powers, settle, irregular, points, conversions
+
+
 def main():
     corner = run.Corner.from_environment()
     levels = [-SPAN + 2 * SPAN * index / (LEVELS - 1) for index in range(LEVELS)]
 
-    # deck k converts every n-th level, after one discarded conversion at midscale; eight decks even
-    # when they run one at a time, because a deck that stalls is run again at reltol 1e-4 at three
-    # times its cost, and an eighth of the staircase is cheaper to repeat than the whole
-    count = DECKS
-    decks = []
-    for deck in range(count):
-        mine = levels[deck::count]
-        path = corner.folder / f"deck{deck}" / "staircase.sp"
-        text = run.converter_deck(corner, [0.0] + mine, path.with_name("waves.txt"), f"staircase deck {deck}")
-        decks.append((path, text))
-    logs = run.run_decks(decks)
-
-    codes = [None] * LEVELS
-    times, powers, settle, irregular, points = [], [], [], 0, 0
-    for deck, (path, _) in enumerate(decks):
-        waves = waveform.read(path.with_name("waves.txt"))
-        periods = range(1, len(levels[deck::count]) + 1)
-        for index, (code, decided) in zip(range(deck, LEVELS, count), run.read_codes(waves, periods, corner.vdd)):
-            codes[index] = code
-            times.append(decided)
-        powers.append(run.supply_power(waves, corner, periods[0], periods[-1]))
-        errors, tails = run.settle_errors(waves, periods, corner.vdd)
-        settle += errors
-        irregular += tails
-        points += run.run_statistics(logs[deck])[0]
+    # deck k converts every n-th level; eight decks even when they run one at a time, so that a stall
+    # costs little
+    jobs = [(f"deck{deck}", list(range(deck, LEVELS, DECKS))) for deck in range(DECKS)]
+    codes, times, powers, settle, irregular, points, conversions = convert(corner, levels, jobs)
 
     print("level  input_v  code")
     for index, (level, code) in enumerate(zip(levels, codes)):
@@ -58,7 +84,7 @@ def main():
     finished = [decided for decided in times if decided is not None]
     if finished:
         print(f"slowest_ns = {max(finished) * 1e9:.3f}")
-    print(f"time_points_per_conversion = {points / (LEVELS + count):.0f}")
+    print(f"time_points_per_conversion = {points / conversions:.0f}")
     print(f"stalled_decks = {len(run.STALLED)}")
     print(f"cpu_min = {run.cpu_minutes():.2f}")
 
