@@ -178,7 +178,9 @@ Cases DR16 to DR24 came from a reading of the first cut, its netlists, benches a
        staircase was one deck of 65 conversions (failure note on the stall). The staircase now
        runs as eight decks whatever the worker count, a stalled deck is first run again with pivrel
        1e-2, the conversion bench's bisection decks stop 14 ns after the sampling edge, and
-       latch_division bisects to 0.1 LSB. WALLTIME
+       latch_division bisects to 0.1 LSB. A clean-clone ``make check`` of commit f40012e then took
+       100 minutes, with 43 deck runs stalled, and commit c4ed9f3 keeps the conversions a stalled
+       staircase deck finished.
      - CI wall time in the README
    * - DR22
      - The typical staircase has 524.2 codes a volt, about 1.95 V peak to peak, so a nominal

@@ -31,60 +31,67 @@ kicked below VSS, so they leak little into the plate that falls at the first ste
 
 ## Results
 
-No figure below comes from an extracted layout or from the model. Each names its run: `sim` is a
-`signoff sim` run of the committed bench on the schematic (leaf cells as xschem netlists with
-estimated wire loads) on 2026-12-20, at the design of the last commit unless it says otherwise.
-`make check` reruns every row, and the table of the last `signoff run` is
-`build/signoff/foysar/spec/table.md`. No `make check` of the final commit finished in a clean clone
-in this session (see Simulation cost), so no figure here is marked CI.
+No figure below comes from an extracted layout or from the model. Each names its run. `CI` is a
+`make check` of commit f40012e in a clean clone with an empty HOME on this 8-core machine, which
+ended `SIGNOFF OPEN` for both configurations in 100 minutes. `sim` is a `signoff sim` run of the
+committed bench. Both simulate the schematic (leaf cells as xschem netlists with estimated wire
+loads). The table of the last `signoff run` is `build/signoff/foysar/spec/table.md`.
 
 | row | limit | figure | where | run | status |
 |---|---|---|---|---|---|
-| staircase_typical | 2 LSB | 0.508 LSB (staircase bench, same decks) | typical | sim, staircase | met |
-| staircase | 4 LSB | 0.508 LSB at typical; 0.49 to 0.75 LSB at the other corners before the switch, equaliser and delay changes | every corner | sim, staircase (typical); CI of commit 19a524b | met where run |
-| conversion_time | 60 ns | 50.1 ns at -40 C, 50.3 ns at 125 C (45.7 and 47.0 ns before the delay capacitor grew) | slow | unfinished `make check` of commit bd0914b | met |
-| conversion_time_stretch | 40 ns | 50.3 ns | slow | as above | missed (stretch, gates nothing) |
-| threshold_spread | 2 LSB | 0.06 to 0.19 LSB (typical, samples 1 to 6, 0.08 LSB brackets); 0.25 and 0.39 LSB (fast, samples 1 and 2, bounds from 0.25 LSB brackets) | typical, fast | unfinished `make check` of commit 0c71f66 (typical); sim, mismatch (fast) | met where run |
-| sfdr | 66 dB | 72.4 dB (fast, -40 C) to 83.5 dB (slow, -40 C) | typical, slow, fast at -40 and 125 C | sim, sample_hold | met |
+| staircase_typical | 2 LSB | 0.508 LSB | typical | CI | met |
+| staircase | 4 LSB | 0.508 (typical), 0.517 (slow), 0.640 (fast), 0.580 LSB (fast_cold) | every corner | CI | met |
+| conversion_time | 60 ns | 49.4 ns at -40 C, 50.5 ns at 125 C | slow | CI | met |
+| conversion_time_stretch | 40 ns | 50.5 ns | slow | CI | missed (stretch, gates nothing) |
+| threshold_spread | 2 LSB | 0.45 to 0.63 (typical), 0.38 to 0.76 (slow), 0.50 to 0.99 LSB (fast), bounds from 0.5 LSB brackets | typical, slow, fast, 20 samples each | CI | met |
+| sfdr | 66 dB | 72.4 dB (fast, -40 C) to 83.5 dB (slow, -40 C) | typical, slow, fast at -40 and 125 C | CI | met |
 | sndr | 58 dB | none | | the model is not built | open |
-| power | 250 µW | 178.3 µW | typical | sim, staircase | met |
+| power | 250 µW | 179.4 µW | typical | CI | met |
 | model_agreement | 1 LSB | none | | the model is not built | open |
 
 The typical staircase has 523.7 codes a volt, a full scale of 1.955 V peak to peak, and its slowest
-conversion takes 31.0 ns. The thresholds of the mismatch bench come from decisions (design review,
-DR16). CI brackets each one to 0.5 LSB and bounds the spread from the brackets' outer ends, so the
-figure can only read high. At 0.08 LSB the same search agreed with direct decisions at the found
-threshold ±0.05 LSB for every latch at typical (samples 1 and 2, before the switch and equaliser
-changes) and at fast (sample 1).
+conversion takes 33.5 ns. The full scale is 1.958, 1.952 and 1.952 V at slow, fast and fast_cold.
+The thresholds of the mismatch bench come from decisions (design review, DR16). CI brackets each
+one to 0.5 LSB and bounds the spread from the brackets' outer ends, so the figure can only read
+high. At 0.08 LSB the same search agreed with direct decisions at the found threshold ±0.05 LSB for
+every latch at typical (samples 1 and 2, before the switch and equaliser changes) and at fast
+(sample 1). The mean of the ten thresholds, the untrimmed offset, has an rms over the 20 samples of
+1.28 LSB at typical, 0.87 at slow and 2.72 at fast (CI).
 
-The project's own rows hold the plan's block budgets and the cases of the design review.
+The project's own rows hold the plan's block budgets and the cases of the design review. All
+figures are from CI.
 
-| row | limit | figure | where | run | status |
-|---|---|---|---|---|---|
-| preamp_gain_latch1, _latch10 | at least 6 | 53.7 to 203 | every corner | sim, preamp_gain | met |
-| latch_load_balance | 0.1 fF | 0.0086 fF at most | every corner | sim, latch_load | met |
-| quantizer_wrong, _missing | 0 | 0 and 0 | every corner | sim, quantizer | met |
-| reset_residue | 0.1 LSB | 0.049 LSB | fast | sim, reset_residue | met |
-| latch_offset_division | at least 13 | 1,244 (bisected to 0.005 LSB; CI bisects to 0.02 LSB and prints at least 256) | fast | sim, latch_division | met |
-| settle_error | 0.25 LSB | 0.055 LSB (typical staircase); 0.016 (fast) and 0.067 LSB (fast_cold) in the settling bench | every corner | sim, staircase and settling, read again with the final 0.2 ns estimate | met where run |
-| driver_settling | 0.6 ns | 1.00 to 1.38 ns | every corner | sim, driver_settling | open |
-| hold_droop | 0.1 LSB | 0.054 LSB | fast | sim, hold_droop | met |
-| topplate_hd3 | -72 dBc | -104.4 dBc (slow) at worst, before the switch change | typical, slow, fast | CI of commit 19a524b | not rerun |
-| boost_track_time | 1 µs | 4.82 µs | fast | sim, boost_hold | met |
-| switch_ron | 30 Ω | 18.7 Ω | fast | sim, boost_hold | met |
-| switch_stress | 1.32 V | 1.573 V for about 60 ps | fast | sim, boost_hold | open |
+| row | limit | figure | where | status |
+|---|---|---|---|---|
+| preamp_gain_latch1, _latch10 | at least 6 | 52.7 (fast, latch 10) to 202.9 (fast, latch 1) | every corner | met |
+| latch_load_balance | 0.1 fF | 0.0043 fF at most | every corner | met |
+| quantizer_wrong, _missing | 0 | 0 and 0 | every corner | met |
+| reset_residue | 0.1 LSB | 0.043 LSB | fast | met |
+| latch_offset_division | at least 13 | at least 51 (the shift stayed within the 0.1 LSB bisection; 1,244 when bisected to 0.005 LSB in a sim run) | fast | met |
+| settle_error | 0.25 LSB | 0.342 (typical), 0.260 (slow), 0.177 (fast), 0.219 LSB (fast_cold) | every corner | open |
+| driver_settling | 0.6 ns | 1.00 to 1.36 ns | every corner | open |
+| hold_droop | 0.1 LSB | 0.055 LSB | fast | met |
+| topplate_hd3 | -72 dBc | -104.6 dBc (slow) at worst | typical, slow, fast | met |
+| boost_track_time | 1 µs | 4.82 µs | fast | met |
+| switch_ron | 30 Ω | 18.7 Ω | fast | met |
+| switch_stress | 1.32 V | 1.573 V for about 60 ps | fast | open |
+
+The settle_error row is open because its estimate, taken from the plates' tail over the 0.2 ns
+before each enable, finds that tail turning back by about 0.1 LSB as the quantizer moves, and bounds
+such tails high (design review, DR23). The 0.055 LSB given earlier for the typical staircase came
+from a netlist that still had the 4 µm delay capacitor.
 
 The quantizer is drawn (doc/layout.md) and signed off alone by `signoff/quantizer.toml`: zero DRC
-errors and an LVS match, 39,894 µm² (the unfinished clean-clone `make check` of commit bd0914b).
-In the same run the quantizer bench on the extracted netlist decided all 40 decisions right at
-typical, fast and fast_cold, but missed 14 and took 12 wrong at slow, because the drawn wiring
-doubles each decision step. The converter benches therefore still simulate the quantizer's
-schematic with estimated wire loads.
+errors and an LVS match, 39,894 µm² (CI). In the same run the quantizer bench on the extracted
+netlist decided all 40 decisions right at typical, fast and fast_cold, but missed 14 and took 12
+wrong at slow, because the drawn wiring doubles each decision step. The converter benches therefore
+still simulate the quantizer's schematic with estimated wire loads.
 
 Every open row is listed with its reason in `signoff/pending`, which also lists the parts not built
-yet (the real-number model and its planted fault), the review's open case and the crossed corner
-that fails. The planted faults that are built are the boost capacitor at a fifth of its area, caught
-by boost_track_time, and the common-centroid gate strap crossed to the wrong input, caught by LVS.
+yet (the real-number model and its planted fault), the review's open case, the crossed corner that
+fails and the integrator stalls described below. The planted faults that are built are the boost
+capacitor at a fifth of its area, caught by boost_track_time, and the common-centroid gate strap
+crossed to the wrong input, caught by LVS (both in CI).
 
 ![staircase at typical](doc/staircase_typical.png)
 
@@ -140,30 +147,28 @@ benches run their decks on every core when run alone and one at a time under `ma
 
 ## Simulation cost
 
-A conversion of the whole converter takes about 960 time points at RELTOL 1e-3 (sim, typical
-staircase), and with eight benches sharing the eight cores each time point costs about 50 ms, twice
-what it costs alone. CPU figures below are from runs on this 8-core machine with it fully loaded.
+A conversion of the whole converter takes about 1,000 to 1,500 time points at RELTOL 1e-3 (CI, 1,201
+at typical, 1,411 at slow, 989 at fast and 1,509 at fast_cold). A time point costs about 25 ms when a
+deck runs alone and more than twice that with every core busy. The figures below are from CI.
 
-| bench | runs in `make check` | CPU-minutes of one run | measured at |
-|---|---|---|---|
-| staircase (one deck of 65 conversions under `make check`) | 5 | about 55 | typical, 7 minutes a deck of 9 conversions |
-| mismatch (one converter conversion, then 2 to 4 harness rounds) | 60 | 2.8 to 7.0 | typical, clean-clone run of bd0914b |
-| sample_hold (RELTOL 1e-5, full amplitude) | 6 | about 15 alone | from the runs at both amplitudes |
-| quantizer, on the schematic and extracted | 4 and 4 | 6 and about 15 | typical |
-| conversion (one first decision a round, then 3 conversions) | 2 | not measured since the change | |
-| latch_division, reset_residue, hold_droop, boost_hold, topplate_charge | 1, 1, 1, 1 and 3 | about 18, 5, 3, 4 and 2 | fast |
+| bench | runs in `make check` | CPU-minutes of one run |
+|---|---|---|
+| staircase (eight decks, one at a time) | 5 | 50 to 84 |
+| mismatch (one converter conversion, then 2 to 5 harness rounds) | 60 | 2.3 to 6.6 |
+| conversion (one first decision a round, then 3 conversions) | 2 | 6.7 and 9.4 |
+| latch_division | 1 | 10.6 |
+| sample_hold (RELTOL 1e-5, full amplitude) | 6 | 7 to 8.5 minutes of wall time |
+| quantizer, boost_hold and the other block benches | 4 each, or 1 to 3 | under 5 minutes of wall time each |
 
-The clean-clone `make check` of commit 0c71f66 was stopped after 28 minutes, when its staircases
-had finished three of eight decks each and 6 of 60 mismatch samples had finished. Its pace gave an
-estimate above 120 minutes for the whole run, because the threshold search took 6 to 9 rounds a
-sample at 0.08 LSB. The next commits cut the search to 0.5 LSB brackets from a centre found by one
-conversion, run each staircase as one deck under `make check`, take the half-amplitude
-sample-and-hold record out of CI (`sample_hold_half` in the studies) and run the two
-configurations side by side. The estimate is then about 95 to 100 minutes on 8 cores, more than
-the 45 minutes aimed at. A clean-clone `make check` of commit bd0914b (the later commits change
-documents, a pending reason and the order of the benches in `signoff/foysar.toml`) was started
-but had not finished when this session ended, so no CI wall time can be given yet. After 25
-minutes its tests had passed, `signoff/quantizer.toml` had ended `SIGNOFF OPEN` (DRC, LVS and the
-strap fault passed, the slow corner's decisions open), and its first mismatch samples had taken 2
-to 4 rounds and 2.8 to 7.0 CPU-minutes each. Later commits list the mismatch bench last in
-`signoff/foysar.toml`, so that signoff starts the long runs first.
+The clean-clone `make check` of commit f40012e took 100 minutes on 8 cores, more than the 45
+minutes aimed at and within CI's 120. The CI run of commit 7edf94c had not finished in 120 minutes.
+Converter decks stall now and then with 'Timestep too small ... trouble with node "vref"', and each
+staircase was then one deck of 65 conversions, which the bench ran again at RELTOL 1e-4 at three
+times its cost. The stalls come from the sampling switches' hold circuit, which runs from VREF
+(failure note on the stall at VREF); they are not removed yet. The staircase now runs as
+eight decks, the supplies ramp with a breakpoint every 0.5 ns, which ended the stalls at power-up,
+and a stalled deck is run again with wider pivoting before RELTOL 1e-4. In the run of f40012e, 43
+runs of a deck stalled, and each staircase, conversion and mismatch run prints its count as stalled_decks.
+Commit c4ed9f3 keeps the conversions that a stalled staircase deck finished and converts only
+the rest again, which cut one such stall from 33,833 time points to 10,466; it was run on that deck
+and not in a whole `make check`.
