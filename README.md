@@ -170,5 +170,7 @@ eight decks, the supplies ramp with a breakpoint every 0.5 ns, which ended the s
 and a stalled deck is run again with wider pivoting before RELTOL 1e-4. In the run of f40012e, 43
 runs of a deck stalled, and each staircase, conversion and mismatch run prints its count as stalled_decks.
 Commit c4ed9f3 keeps the conversions that a stalled staircase deck finished and converts only
-the rest again, which cut one such stall from 33,833 time points to 10,466; it was run on that deck
-and not in a whole `make check`.
+the rest again, which cut one such stall from 33,833 time points to 10,466. It was run on that deck
+and on a whole staircase at fast, which gave the figures of CI again (0.640 LSB, settle_error 0.177
+LSB, 234.0 µW; every deck stalled in its discarded first conversion and ran again with wider
+pivoting), not in a whole `make check`.
