@@ -17,8 +17,8 @@ def convert(corner, levels, jobs):
     """Codes of the levels that each (name, indices) job converts in one deck, after a discarded
     conversion at midscale, with decision times, powers, settling errors and run statistics.
 
-    A deck that stalls keeps the conversions it finished, and its other levels go to a new deck,
-    which is run again from the start if it stalls before finishing any.
+    A deck that stalls keeps the conversions it finished, and its other levels go to a new deck. A
+    deck that stalls before finishing any is run again from the start with wider pivoting.
     """
     codes = [None] * LEVELS
     times, powers, settle, irregular, points, conversions = [], [], [], 0, 0, 0
@@ -28,6 +28,9 @@ def convert(corner, levels, jobs):
         for name, indices in jobs:
             path = corner.folder / name / "staircase.sp"
             text = run.converter_deck(corner, [0.0] + [levels[index] for index in indices], path.with_name("waves.txt"), f"staircase {name}")
+            if name in fresh:
+                # it stalled before finishing a conversion and would stall there again
+                text = text.replace(run.LOOSE + "\n", run.PIVOTED + "\n")
             decks.append((path, text))
         resume = [path for (path, _), (name, _) in zip(decks, jobs) if name not in fresh]
         logs = run.run_decks(decks, resume)

@@ -173,4 +173,5 @@ Commit c4ed9f3 keeps the conversions that a stalled staircase deck finished and 
 the rest again, which cut one such stall from 33,833 time points to 10,466. It was run on that deck
 and on a whole staircase at fast, which gave the figures of CI again (0.640 LSB, settle_error 0.177
 LSB, 234.0 µW; every deck stalled in its discarded first conversion and ran again with wider
-pivoting), not in a whole `make check`.
+pivoting), not in a whole `make check`. Such a deck now starts again with wider pivoting at once,
+which gave the same figures at fast in 54.8 CPU-minutes against 61.2.
