@@ -205,6 +205,14 @@ def stall_time(log):
     return None
 
 
+def fallback(deck):
+    """The deck text with its option one step along LOOSE, PIVOTED, TIGHT, or None after TIGHT."""
+    for option, next_option in ((LOOSE, PIVOTED), (PIVOTED, TIGHT)):
+        if option + "\n" in deck:
+            return deck.replace(option + "\n", next_option + "\n")
+    return None
+
+
 def run_decks(decks, resume=()):
     """Runs each (path, text) deck in its own ngspice process and folder, workers() at once.
 
@@ -228,19 +236,18 @@ def run_decks(decks, resume=()):
                 env=dict(os.environ, OMP_NUM_THREADS="1"),
             )
         text = log.read_text(errors="replace")
-        if "Timestep too small" in text and path in resume:
-            STALLED.append(path)
-            return log
         if "Timestep too small" in text:
             # the stalls at node vref come from the switches' hold circuit (failure note); each is
             # counted and its log kept
-            deck = path.read_text()
-            for option, fallback in ((LOOSE, PIVOTED), (PIVOTED, TIGHT)):
-                if option + "\n" in deck:
-                    number = len(list(path.parent.glob(f"{path.stem}.stalled*.log")))
-                    log.replace(path.with_suffix(f".stalled{number}.log"))
-                    STALLED.append(path)
-                    return one((path, deck.replace(option + "\n", fallback + "\n")))
+            if path in resume:
+                STALLED.append(path)
+                return log
+            again = fallback(path.read_text())
+            if again is not None:
+                number = len(list(path.parent.glob(f"{path.stem}.stalled*.log")))
+                log.replace(path.with_suffix(f".stalled{number}.log"))
+                STALLED.append(path)
+                return one((path, again))
         if result.returncode != 0 or "simulation interrupted" in text or "\nError" in text:
             raise BenchError(f"ngspice failed on {path}, see {log}")
         return log

@@ -30,7 +30,7 @@ def convert(corner, levels, jobs):
             text = run.converter_deck(corner, [0.0] + [levels[index] for index in indices], path.with_name("waves.txt"), f"staircase {name}")
             if name in fresh:
                 # it stalled before finishing a conversion and would stall there again
-                text = text.replace(run.LOOSE + "\n", run.PIVOTED + "\n")
+                text = run.fallback(text)
             decks.append((path, text))
         resume = [path for (path, _), (name, _) in zip(decks, jobs) if name not in fresh]
         logs = run.run_decks(decks, resume)

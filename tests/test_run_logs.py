@@ -12,7 +12,7 @@ from foysar_run import BenchError  # noqa: E402
 STALLED = ROOT / "tests" / "cases" / "stalled_deck.log"
 
 
-def test_stall_time_read(tmp_path):
+def test_stall_time_read():
     assert run.stall_time(STALLED) == pytest.approx(7.5433e-07)
     assert run.run_statistics(STALLED) == (7261, pytest.approx(628.336))
 
@@ -41,3 +41,12 @@ def test_ramp_is_straight_with_corners():
     assert len(times) == round(run.RAMP / run.RAMP_STEP) + 1
     assert times[-1] == pytest.approx(run.RAMP) and levels[-1] == pytest.approx(1.2)
     assert all(level == pytest.approx(1.2 * t / run.RAMP) for t, level in zip(times, levels))
+
+
+def test_fallback_steps_through_the_options():
+    deck = f"title\n{run.LOOSE}\n.control\n"
+    pivoted = run.fallback(deck)
+    assert f"\n{run.PIVOTED}\n" in pivoted and f"\n{run.LOOSE}\n" not in pivoted
+    tight = run.fallback(pivoted)
+    assert f"\n{run.TIGHT}\n" in tight and run.PIVOTED not in tight
+    assert run.fallback(tight) is None
