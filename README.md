@@ -160,7 +160,9 @@ deck runs alone and more than twice that with every core busy. The figures below
 | sample_hold (RELTOL 1e-5, full amplitude) | 6 | 7 to 8.5 minutes of wall time |
 | quantizer, boost_hold and the other block benches | 4 each, or 1 to 3 | under 5 minutes of wall time each |
 
-The clean-clone `make check` of commit f40012e took 100 minutes on 8 cores, more than the 45
+Under `make check` the two configurations run side by side, each with one bench per core, so up
+to 16 ngspice processes share the 8 cores until `signoff/quantizer.toml` ends (about 25 minutes
+in). The clean-clone `make check` of commit f40012e took 100 minutes on 8 cores, more than the 45
 minutes aimed at and within CI's 120. The CI run of commit 7edf94c had not finished in 120 minutes.
 Converter decks stall now and then with 'Timestep too small ... trouble with node "vref"', and each
 staircase was then one deck of 65 conversions, which the bench ran again at RELTOL 1e-4 at three
