@@ -48,12 +48,17 @@ test: netlists
 	python3 -m pytest -q tests
 
 # signoff runs one bench per core, so each bench runs its own decks one at a time; the
-# configurations run side by side, so the short one does not wait for the long one
+# configurations run side by side, so the short one does not wait for the long one. The quantizer's
+# runs are held to two at a time, so that the converter's staircases, which set the wall time, are
+# not left with half a core each while it runs.
+QUANTIZER_JOBS := 2
+
 signoff: netlists layout
 	@mkdir -p build
 	@pids=""; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  FOYSAR_WORKERS=1 signoff run $$config >build/$$name.signoff.log 2>&1 & pids="$$pids $$!"; \
+	  jobs=""; test $$name = quantizer && jobs="-j $(QUANTIZER_JOBS)"; \
+	  FOYSAR_WORKERS=1 signoff run $$config $$jobs >build/$$name.signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status

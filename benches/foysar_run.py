@@ -32,6 +32,7 @@ LOOSE = ".option method=gear reltol=1e-3"
 # circuit, and at reltol 1e-4 only if that stalls too
 PIVOTED = ".option method=gear reltol=1e-3 pivrel=1e-2"
 TIGHT = ".option method=gear reltol=1e-4"
+TIGHT_PIVOTED = ".option method=gear reltol=1e-4 pivrel=1e-2"
 
 
 # decks of this bench run that stalled and were run again, for its stalled_decks figure
@@ -145,7 +146,8 @@ def deck_tail(saves, stop, output, option=LOOSE, step="1n", digits=9):
     ]
 
 
-def converter_deck(corner, levels, output, title, stop=None, extra_save=(), clock_high=TRACK, top="foysar", extra=""):
+def converter_deck(corner, levels, output, title, stop=None, extra_save=(), clock_high=TRACK, top="foysar", extra="",
+                   option=LOOSE):
     """A deck converting one differential level per period; levels[0] is discarded by the callers.
 
     top names the converter subckt and extra adds netlist text, for benches that probe a variant.
@@ -162,8 +164,9 @@ def converter_deck(corner, levels, output, title, stop=None, extra_save=(), cloc
         "xadc inp inn clk vref " + " ".join(OUTPUTS) + f" done vdd 0 {top}",
     ]
     lines += [f"cload_{name} {name} 0 20f" for name in OUTPUTS + ["done"]]
-    lines += ["* codes match those at reltol=1e-4, at less than half the cpu time"]
-    return "\n".join(lines + deck_tail(saves, stop, output))
+    if option == LOOSE:
+        lines += ["* codes match those at reltol=1e-4, at less than half the cpu time"]
+    return "\n".join(lines + deck_tail(saves, stop, output, option))
 
 
 def spiceinit():
@@ -206,8 +209,9 @@ def stall_time(log):
 
 
 def fallback(deck):
-    """The deck text with its option one step along LOOSE, PIVOTED, TIGHT, or None after TIGHT."""
-    for option, next_option in ((LOOSE, PIVOTED), (PIVOTED, TIGHT)):
+    """The deck text with its option one step along LOOSE, PIVOTED, TIGHT, TIGHT_PIVOTED, or None
+    after that. A deck that starts at TIGHT steps to TIGHT_PIVOTED only."""
+    for option, next_option in ((LOOSE, PIVOTED), (PIVOTED, TIGHT), (TIGHT, TIGHT_PIVOTED)):
         if option + "\n" in deck:
             return deck.replace(option + "\n", next_option + "\n")
     return None

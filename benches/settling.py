@@ -8,10 +8,15 @@ from foysar_run import BenchError
 sys.path.insert(0, str(run.ROOT))
 from tools import settling, waveform  # noqa: E402
 
+
 def main():
     corner = run.Corner.from_environment()
     path = corner.folder / "settling" / "settling.sp"
-    (log,) = run.run_decks([(path, run.converter_deck(corner, run.SETTLING_LEVELS, path.with_name("waves.txt"), "settling"))])
+
+    # at reltol 1e-3 the plates' tails carry about 0.1 lsb of integration error, which the estimate
+    # reads as settling
+    deck = run.converter_deck(corner, run.SETTLING_LEVELS, path.with_name("waves.txt"), "settling", option=run.TIGHT)
+    (log,) = run.run_decks([(path, deck)])
     waves = waveform.read(path.with_name("waves.txt"))
     periods = range(1, len(run.SETTLING_LEVELS))
     for level, (code, decided) in zip(run.SETTLING_LEVELS[1:], run.read_codes(waves, periods, corner.vdd)):
@@ -21,6 +26,7 @@ def main():
     print(f"settle_error_lsb = {abs(settling.worst(errors)):.4f}")
     print(f"settle_tails_not_exponential = {irregular}")
     print(f"time_points = {run.run_statistics(log)[0]}")
+    print(f"stalled_decks = {len(run.STALLED)}")
 
 
 if __name__ == "__main__":

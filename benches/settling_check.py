@@ -40,8 +40,9 @@ def main():
     decks = []
     for name, top, extra in (("built", "foysar", ""), ("stretched", "foysar_slow", stretched(corner))):
         path = corner.folder / name / "settling.sp"
+        # at reltol 1e-3 a latch of the stretched run decided by itself at its enable, at 1e-4 it did not
         text = run.converter_deck(corner, run.SETTLING_LEVELS, path.with_name("waves.txt"), f"settling, {name}",
-                                  top=top, extra=extra)
+                                  top=top, extra=extra, option=run.TIGHT)
         decks.append((path, text))
     run.run_decks(decks)
     built, slow = (waveform.read(path.with_name("waves.txt")) for path, _ in decks)

@@ -6,7 +6,7 @@ import foysar_run as run
 from foysar_run import BenchError
 
 sys.path.insert(0, str(run.ROOT))
-from tools import fit, settling, waveform  # noqa: E402
+from tools import fit, waveform  # noqa: E402
 
 LEVELS = 64
 SPAN = 0.95
@@ -15,13 +15,13 @@ DECKS = 8
 
 def convert(corner, levels, jobs):
     """Codes of the levels that each (name, indices) job converts in one deck, after a discarded
-    conversion at midscale, with decision times, powers, settling errors and run statistics.
+    conversion at midscale, with decision times, powers and run statistics.
 
     A deck that stalls keeps the conversions it finished, and its other levels go to a new deck. A
     deck that stalls before finishing any is run again from the start with wider pivoting.
     """
     codes = [None] * LEVELS
-    times, powers, settle, irregular, points, conversions = [], [], [], 0, 0, 0
+    times, powers, points, conversions = [], [], 0, 0
     fresh = set()
     while jobs:
         decks = []
@@ -48,9 +48,6 @@ def convert(corner, levels, jobs):
                 times.append(decided)
             if done:
                 powers.append(run.supply_power(waves, corner, periods[0], periods[-1]))
-                errors, tails = run.settle_errors(waves, periods, corner.vdd)
-                settle += errors
-                irregular += tails
             points += run.run_statistics(log)[0]
             conversions += done + 1
             if done < len(indices):
@@ -60,7 +57,7 @@ def convert(corner, levels, jobs):
                     fresh.add(follow)
         jobs = remaining
 
-    return codes, times, powers, settle, irregular, points, conversions
+    return codes, times, powers, points, conversions
 
 
 def main():
@@ -70,7 +67,7 @@ def main():
     # deck k converts every n-th level; eight decks even when they run one at a time, so that a stall
     # costs little
     jobs = [(f"deck{deck}", list(range(deck, LEVELS, DECKS))) for deck in range(DECKS)]
-    codes, times, powers, settle, irregular, points, conversions = convert(corner, levels, jobs)
+    codes, times, powers, points, conversions = convert(corner, levels, jobs)
 
     print("level  input_v  code")
     for index, (level, code) in enumerate(zip(levels, codes)):
@@ -80,8 +77,6 @@ def main():
     print(f"error_lsb = {line.error_lsb:.4f}")
     print(f"gain_codes_per_v = {line.gain:.3f}")
     print(f"full_scale_vpp = {1024 / line.gain:.4f}")
-    print(f"settle_error_lsb = {abs(settling.worst(settle)):.4f}")
-    print(f"settle_tails_not_exponential = {irregular}")
     print(f"power_uw = {sum(powers) / len(powers) * 1e6:.2f}")
     print(f"abandoned = {abandoned}")
     finished = [decided for decided in times if decided is not None]
@@ -95,6 +90,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, waveform.WaveformError, fit.FitError, settling.SettlingError) as error:
+    except (BenchError, waveform.WaveformError, fit.FitError) as error:
         print(f"staircase: {error}", file=sys.stderr)
         sys.exit(1)

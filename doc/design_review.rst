@@ -200,15 +200,18 @@ Cases DR16 to DR24 came from a reading of the first cut, its netlists, benches a
        settling bench gave 0.016 LSB at fast and 0.067 at fast_cold, and the typical staircase
        0.055 LSB over its 64 conversions, but that staircase ran on a netlist that still had the
        4 µm capacitor, and which netlist the settling runs took was not recorded. With 4.5 µm the
-       typical staircase reads 0.342 LSB, because in the last 0.2 ns before an enable the plates
-       turn back by about 0.1 LSB as the quantizer moves, so 325 of 576 tails are not exponential
-       and are bounded high; the row is open. Checked at typical, before the change, against the same
+       typical staircase read 0.342 LSB, because in the last 0.2 ns before an enable the plates
+       turned back by about 0.1 LSB, and such tails are bounded high. The settling check at RELTOL
+       1e-4 showed that turn-back to be integration error (direct 0.0172 LSB, estimate 0.0209 LSB,
+       after the latch change), so the row now reads the settling bench at RELTOL 1e-4 at every
+       corner: 0.0209 (typical), 0.0065 (slow), 0.0602 (fast), 0.0397 LSB (fast_cold) in ``signoff sim`` runs
+       (failure note on the settling estimate). Checked at typical, before the change, against the same
        conversions with every ready delay stretched so that the plates settle fully: the largest
        direct error was 0.047 LSB, the largest estimate 0.058 LSB, and no estimate fell short of
        its direct error by more than 0.009 LSB. An earlier 0.4 ns window read the MSB tail twice
        too high (0.109 LSB for the same edge).
-     - row settle_error (every corner, staircase), ``settling`` and ``settling_check`` studies,
-       crossings below
+     - row settle_error (every corner, settling bench), ``settling_check`` study, crossings
+       below
    * - DR24
      - The mean of the ten thresholds varied between samples with σ 2.8 LSB at fast and 0.36 at
        slow.
@@ -242,7 +245,7 @@ block's shortest bench ran once at the corners below, on the schematic, from
 driver_settling, latch_load and boost_hold). The rows they print are the project's rows, read
 here, and the settling errors are read from the same runs with the final estimate (the last
 0.2 ns before each enable). Every row held as at the locked corners (driver_settling and switch_stress are open there
-too), except the settling run at fast_long_delay.
+too), except the settling run at fast_long_delay, whose first run gave wrong codes.
 
 .. list-table::
    :header-rows: 1
@@ -311,20 +314,22 @@ too), except the settling run at fast_long_delay.
      - 14.3
      - 1.67
      - 40
-     - wrong codes
+     - wrong codes at first; 0.0091 after the latch change, RELTOL 1e-4
 
 latch_load balance stayed under 0.036 fF everywhere. The switch resistance at slow_hot, 29.6 Ω, is
 within 0.4 Ω of the 30 Ω budget, which the project row checks only at fast.
 
 The crossing of DR23, slow transistors with the shortest RC delay (slow_short_delay), settles to
-0.016 LSB when each latch fires. The opposite crossing fails. At fast_long_delay the settling
-bench converts +0.93, -0.93 and +0.31 V to 959, 23 and 567 instead of 999, 24 and 674, and with
-the earlier 4 µm delay capacitor to 997, 19 and 671. In the first conversion decision 3 steps the
-plates by 64 LSB, then about half of that step comes back before latch 4 fires, and latch 4 decides
-0 against a residue of +70 LSB and decides at once. The settling check at fast_cold, which
-stretches every ready delay 2.25 times, gives wrong codes in the same way (696 for 999). A long
-ready delay on fast, cold transistors therefore upsets a decision that was already taken. The cause
-is not found yet, and the case stands in the pending list (crossing_fast_long_delay).
+0.016 LSB when each latch fires. At fast_long_delay the settling bench first converted +0.93, -0.93
+and +0.31 V to 959, 23 and 567 instead of 999, 24 and 674, with a later latch deciding against a
+residue of +70 LSB after an earlier step had partly reversed. The same deck at RELTOL 1e-4 gave 997,
+26 and 673, so the wrong codes were the integrator's. A latch that waited long for its enable had its
+regenerative nodes floating, and at RELTOL 1e-3 the solver let it decide by itself (failure note on
+latch nodes floating before the enable). With the latch's precharge held until its enable, the
+settling bench at fast_long_delay gives 997, 26 and 673 at RELTOL 1e-3 too. At RELTOL 1e-3 its
+settling estimate read 2.0 LSB at one enable, an integration error (DR23); the settling bench, now at
+RELTOL 1e-4, gives the same codes and 0.0091 LSB there. The case is closed. The other runs of the
+table predate the latch change and were not repeated.
 
 Review of the changes
 ---------------------
@@ -369,3 +374,122 @@ the last 0.2 ns before latch 2 fires at fast_cold. At fast_cold the preamplifier
 the plates by up to 0.78 LSB for latch 2, depending on the DAC state. That disturbance is part of
 each latch's threshold as the mismatch bench measures it, and of the staircase. No mismatch run,
 staircase or spectrum was part of the review.
+
+Withdrawn change: the hold circuit's own branch of VREF
+--------------------------------------------------------
+
+To end the integrator stalls at node VREF (failure note on the stall at VREF), the hold circuit of
+each bootswitch (XMUNDERPROTECT, XMUNDERSTACK, XMKICKDOWN, XMHOLDREFP and XMLINKONP) was moved to a
+node HOLD_SUPPLY, fed from VREF through an rppd resistor of 1.16 kΩ and held by a 1.02 pF
+cap_cmim to VSS. The project's rows at their corners held with it (boost_track_time 4.86 µs,
+switch_ron 18.7 Ω and switch_stress 1.575 V at fast, hold_droop 0.0696 LSB at fast, sfdr 77.06 and
+78.24 dB at typical, -40 and 125 C). A whole staircase at typical still stalled in three of its first
+six decks, so the change did not remove the stalls, and it was withdrawn. One reviewer, who had only
+the specification, the plan, a description of the change and the bootswitch netlists before and after
+it, simulated it at the same time on whole-converter and block decks, each run before and after the
+change on the same deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 30 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - HR1
+     - Full-scale input (INP 0.975 V, INN 0.025 V), whole converter at RELTOL 1e-4, fast and
+       fast_cold. With HOLD_SUPPLY filtered it no longer falls with the VREF pin (0.87 V) at the
+       MSB step, while UNDER_STACK is still pulled down by the plate step. XMUNDERSTACK and the gate of
+       XMUNDERPROTECT went from 1.300 V to 1.327 V (fast) and 1.337 V (fast_cold), XMUNDERPULL from
+       1.299 to 1.336 V and XMLINKONP to 1.322 V, against the 1.32 V limit. The same runs show, with or
+       without the change, XMSWITCH at 1.384 to 1.395 V from input to gate and XMDUMMY at 1.322 to
+       1.328 V before the change.
+     - low
+     - change withdrawn. The excess on XMSWITCH before the change is the case of CR1, and XMDUMMY at
+       up to 1.328 V is added to it.
+     - pending (review_switch_gate_step)
+   * - HR2
+     - The change was said to keep the kick's charge off the drivers' reference. XRHOLD is the only
+       way out of HOLD_SUPPLY, so the charge still reaches the VREF pin, 5 to 7 ns after the sampling
+       edge instead of about 1 ns, during the first integration (+0.89 mV on VREF at 2 ns at fast). The
+       common-mode drift of the plates in hold doubled (0.78 to 1.68 mV at fast), with no differential
+       effect found.
+     - none
+     - change withdrawn
+     - this record
+
+The reviewer also found that the project's hold_droop bench, at RELTOL 1e-3, reads 0.0548 LSB
+before and 0.0696 LSB after the change, while the same decks at RELTOL 1e-4 give 0.0203 and 0.0188
+LSB, so the bench's numerical error is about 0.03 to 0.05 LSB against its 0.1 LSB limit and it reads
+high. At ff, 1.08 V and 125 C, which the specification allows, the underdrive reaches only about
+-31 mV, and the block's differential droop there was 0.066 LSB before the change. Cases that did not
+fail, before and after: the underdrive level at typical, slow, fast, fast with wcs passives,
+fast_cold and ss at 1.32 V and -40 C (-58 to -247 mV, within 0.7 mV of each other), the hold droop of
+the block (0.0005 to 0.034 LSB), a reference stepped by 50 mV in hold, the first conversion after
+power-up, and codes and conversion times at fast and fast_cold. The reviewer did not run the
+sample_hold, staircase, conversion, mismatch, boost_hold or power benches, the sf and fs corners, a
+negative full-scale input, or the layout.
+
+Review of the latch change
+--------------------------
+
+The latch's precharge devices XMR1 and XMR2 took their gates from EN instead of RSTB, so that A and
+B stay at VDD until the latch is enabled instead of floating from the sampling edge (failure note on
+latch nodes floating before the enable). One reviewer, who had only the specification, the plan, a
+description of the change and the latch netlists before and after it, ran the same decks before and
+after it at RELTOL 1e-4 and found no fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 12 13
+
+   * - case
+     - deck, corner
+     - before
+     - after
+   * - quantizer, wrong and missing decisions
+     - quantizer bench, slow
+     - 0 and 0
+     - 0 and 0
+   * - quantizer, latch 10 decision time at 0.03 V and 0.5 V common mode
+     - quantizer bench, slow
+     - 45.065, 67.809 ns
+     - 45.170, 67.876 ns
+   * - conversion time, input +0.3 LSB
+     - converter, ss, 1.08 V, 125 C
+     - 47.405 ns
+     - 47.531 ns
+   * - conversion times, periods 1 and 2
+     - converter, fast
+     - 27.772, 28.917 ns
+     - 27.848, 28.993 ns
+   * - reset residue (XP - XN when PRE falls, over 4)
+     - converter, fast and ss 1.08 V 125 C
+     - 0.0430, 0.0459 LSB
+     - 0.0429, 0.0457 LSB
+   * - top-plate step over an EN edge, worst latch
+     - converter, fast
+     - 982 µV
+     - 926 µV
+   * - charge through XMR1 and XMR2 at each EN edge
+     - converter, fast
+     - -0.005 fC
+     - -1.26 to -1.32 fC
+   * - A and B while waiting for EN (latch 10 waits 26 ns at fast, 45 ns at ss 125 C)
+     - converter, fast and ss 1.08 V 125 C
+     - 7 to 26 mV above VDD
+     - within 1.6 mV below VDD
+   * - converter power
+     - converter, fast
+     - 229.29 µW
+     - 230.02 µW
+
+Codes were identical in every converter run, including the first conversion after the supply ramp.
+The charge at the EN edge is the turn-off charge of XMR, equal on both sides, and no current flows
+through XMR while FIRE is high. Each decision is 10 to 14 ps slower. Because A and B sat above VDD
+while floating, the reviewer read the change's benefit as a better-conditioned simulation, not a fix
+to the silicon. The reviewer did not run typical or fast_cold, the conversion, latch_division,
+mismatch or staircase benches, slow at -40 C on the whole converter, power-up with CLK held for long,
+or the layout, and did not try to reproduce the false decisions or stalls at RELTOL 1e-3.

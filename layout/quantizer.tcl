@@ -634,12 +634,12 @@ build_cell latch {
     }}
     {pmos {
         {XMX1 XMX1 1 1 A B VDD}
-        {XMR1 XMR1 1 1 A RSTB VDD}
+        {XMR1 XMR1 1 1 A EN VDD}
         {XMS3 XMS3 1 1 A FIREB DA}
         {XMQ1 XMQ1 1 1 DA FIRE VDD}
         {XMQ2 XMQ2 1 1 DB FIRE VDD}
         {XMS4 XMS4 1 1 B FIREB DB}
-        {XMR2 XMR2 1 1 B RSTB VDD}
+        {XMR2 XMR2 1 1 B EN VDD}
         {XMX2 XMX2 1 1 B A VDD}
         {XMRIP XMRIP 1 1 RSTB RST VDD}
     }}

@@ -49,4 +49,6 @@ def test_fallback_steps_through_the_options():
     assert f"\n{run.PIVOTED}\n" in pivoted and f"\n{run.LOOSE}\n" not in pivoted
     tight = run.fallback(pivoted)
     assert f"\n{run.TIGHT}\n" in tight and run.PIVOTED not in tight
-    assert run.fallback(tight) is None
+    last = run.fallback(tight)
+    assert f"\n{run.TIGHT_PIVOTED}\n" in last and f"\n{run.TIGHT}\n" not in last
+    assert run.fallback(last) is None

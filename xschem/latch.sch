@@ -106,15 +106,15 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2100 260 0 0 {name=MR1 l=0.13u w=0.5u ng=1 m=1 mo
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 2120 290 0 2 {name=p45 sig_type=std_logic lab=A}
-C {lab_pin.sym} 2080 260 0 0 {name=p46 sig_type=std_logic lab=RSTB}
+C {lab_pin.sym} 2080 260 0 0 {name=p46 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 2120 230 0 2 {name=p47 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2120 260 0 2 {name=p48 sig_type=std_logic lab=VDD}
-T {precharge in track} 2160 300 0 0 0.2 0.2 {}
+T {precharge until enabled} 2160 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MR2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 20 550 0 2 {name=p49 sig_type=std_logic lab=B}
-C {lab_pin.sym} -20 520 0 0 {name=p50 sig_type=std_logic lab=RSTB}
+C {lab_pin.sym} -20 520 0 0 {name=p50 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 20 490 0 2 {name=p51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 520 0 2 {name=p52 sig_type=std_logic lab=VDD}
 T {matched to mr1} 60 560 0 0 0.2 0.2 {}

@@ -15,13 +15,33 @@ the integrator took 125 ps steps as devices turned on. Written with a corner eve
 ramp with a breakpoint at each corner, the slow deck and the two mismatch decks ran
 through. The converter decks now ramp that way.
 
-The stalls later in a deck come from the sampling switches' hold circuit, which runs from VREF. Five decks
-that had stalled (one at fast, four at typical) were run again with the bootswitches' VREF pin on a separate ideal 1.0 V source,
-the drivers keeping the 50 ohm reference, and all five ran past their stall times. In hold the kick capacitor
-couples the floating switch gate (UNDER) through XMKICKDOWN to VREF, which steps by a few millivolts at every
-driver edge.
+The stalls later in a deck are not understood. Five decks that had stalled (one at fast, four at
+typical) ran past their stall times when the bootswitches' VREF pin was put on a separate ideal
+1.0 V source, the drivers keeping the 50 ohm reference, and this was first read as the hold
+circuit's kick on VREF causing them. A circuit change built on that reading did not hold up. The
+hold circuit (XMUNDERPROTECT, XMUNDERSTACK, XMKICKDOWN, XMHOLDREFP and XMLINKONP) was given its own
+branch of VREF through an rppd resistor of 1.16 kohm and a 1.02 pF cap_cmim to VSS. Three stalled
+decks of the clean-clone run (fast deck 0 at 74.4 ns, slow deck 1 at 279.5 ns and typical deck 2 at
+754.3 ns) then ran past their stall times, but a whole staircase at typical with the branch stalled
+in three of its first six decks (at 257, 868 and 170 ns), against two of eight without it. The
+change was withdrawn. A deck that runs past its stall after a change shows only that the change
+moved the time steps, so a cause must be judged on the stall count of whole staircases.
 
-Options tried on the same decks, without that change:
+Runs made on single decks to look for the cause, each on the deck named:
+
+| change, on a copy of the deck | result |
+|---|---|
+| KLU in place of Sparse 1.3, the solver ngspice picks here (typical deck 1, stalled at 257 ns) | stalled at 13.1 ns, in the power-up |
+| the kit's cap_cmim without its 55 milliohm series resistor (a renamed copy, diagnosis only) | stalled at 157 ns, at the same cost per point |
+| 1 pF from VREF to ground outside the macro (diagnosis only) | stalled at 181 ns |
+| pivrel 1e-2 on every deck from the start (a whole staircase at typical) | two of seven decks stalled |
+
+A profile of a deck of the power-up and two conversions at typical (rusage all) puts 87 to 89 percent
+of the time in loading the device equations, with 4.7 Newton iterations for each time point and 28
+percent of the time points rejected. itl4 at 5 or at 20 left the 10,066 iterations unchanged, and
+trtol 14 took 1,391 time points against 2,133 but 18,814 iterations against 10,066, twice the time.
+
+Options tried earlier on stalled decks of the unchanged circuit:
 
 | option beside gear, RELTOL 1e-3 | stalled deck | whole staircase |
 |---|---|---|
@@ -29,14 +49,15 @@ Options tried on the same decks, without that change:
 | vntol 1e-5 | two decks passed | one deck at fast still running after 11 minutes against 5.5 for the others |
 | pivrel 1e-2 | passed | two of eight stalled at typical, with the first CLK edge at 12 ns |
 | abstol 1e-10 | passed | not run |
-| itl4 100, gmin 1e-15, Sparse 1.3 instead of KLU | stalled at the same time | not run |
+| itl4 100, gmin 1e-15, option sparse (the solver that ngspice uses here anyway) | stalled at the same time | not run |
 | method trap instead of gear | passed with half the points | 9 of 48 codes differed from gear and the settling estimate read -44 LSB, so trap rings |
 | RELTOL 2e-3 | | 2 of 6 decks stalled at typical |
 | first CLK edge at 12 ns instead of 20, which shortens the quantizer's toggling at power-up and saves a fifth of a one-conversion deck's points | | 4 of 8 stalled at typical, so the edge stayed at 20 ns |
 
-Not fixed in the circuit yet. Giving the hold circuit its own filtered branch of VREF changes the
-bootswitch's role and needs a review and the boost, droop and sample-and-hold rows run again. Until then
-the staircase runs as eight decks, and a deck that stalls keeps the conversions it finished while its other
+Holding each latch's precharge until its enable (failure note on latch nodes floating before the
+enable) removed the false decisions of floating latches and made the stalls rarer (none in a whole
+staircase at typical, none in four decks at fast), but a fast_cold staircase deck and two conversion
+decks at slow still stalled after it. Not fixed. The staircase runs as eight decks, and a deck that stalls keeps the conversions it finished while its other
 levels go to a new deck. Typical deck 2 of the clean-clone run stalled at 754 ns, and its last two levels,
 converted again in a new deck, gave the same codes as the rerun at RELTOL 1e-4, in 10,466 time points
 against 33,833 for the stalled run, its stall again with pivrel 1e-2 and the rerun. A deck of the other benches that stalls, or a staircase deck that stalls before it
@@ -46,5 +67,6 @@ staircase, conversion and mismatch benches print the count as stalled_decks.
 
 The case stands in the pending list as integrator_stall.
 
-Runs: staircase bench at fast and typical, the stalled decks with the option variants and with the separate
-reference, schematic.
+Runs: staircase bench at fast and typical, the stalled decks with the option variants, with the separate
+reference and with the hold circuit's own branch, and whole staircases at typical with that branch and,
+without it, with pivrel 1e-2 from the start, schematic.
