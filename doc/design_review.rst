@@ -180,7 +180,10 @@ Cases DR16 to DR24 came from a reading of the first cut, its netlists, benches a
        1e-2, the conversion bench's bisection decks stop 14 ns after the sampling edge, and
        latch_division bisects to 0.1 LSB. A clean-clone ``make check`` of commit f40012e then took
        100 minutes, with 43 deck runs stalled, and commit c4ed9f3 keeps the conversions a stalled
-       staircase deck finished.
+       staircase deck finished. The CI run of commit b397944 took 109 minutes. The quantizer's
+       configuration now runs two at a time under ``make check``, and the clean-clone ``make check``
+       of commit 222b767, with the latch change and the settling bench at RELTOL 1e-4, took 94
+       minutes with 39 deck runs stalled. The stalls' cause is not found, and 45 minutes is not met.
      - CI wall time in the README
    * - DR22
      - The typical staircase has 524.2 codes a volt, about 1.95 V peak to peak, so a nominal

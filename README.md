@@ -32,64 +32,67 @@ kicked below VSS, so they leak little into the plate that falls at the first ste
 ## Results
 
 No figure below comes from an extracted layout or from the model. Each names its run. `CI` is a
-`make check` of commit f40012e in a clean clone with an empty HOME on this 8-core machine, which
-ended `SIGNOFF OPEN` for both configurations in 100 minutes. `sim` is a `signoff sim` run of the
+`make check` of commit 222b767 in a clean clone with an empty HOME on this 8-core machine, which
+ended `SIGNOFF OPEN` for both configurations in 94 minutes (5,612 s). `sim` is a `signoff sim` run of the
 committed bench. Both simulate the schematic (leaf cells as xschem netlists with estimated wire
 loads). The table of the last `signoff run` is `build/signoff/foysar/spec/table.md`.
 
 | row | limit | figure | where | run | status |
 |---|---|---|---|---|---|
 | staircase_typical | 2 LSB | 0.508 LSB | typical | CI | met |
-| staircase | 4 LSB | 0.508 (typical), 0.517 (slow), 0.640 (fast), 0.580 LSB (fast_cold) | every corner | CI | met |
-| conversion_time | 60 ns | 49.4 ns at -40 C, 50.5 ns at 125 C | slow | CI | met |
-| conversion_time_stretch | 40 ns | 50.5 ns | slow | CI | missed (stretch, gates nothing) |
-| threshold_spread | 2 LSB | 0.45 to 0.63 (typical), 0.38 to 0.76 (slow), 0.50 to 0.99 LSB (fast), bounds from 0.5 LSB brackets | typical, slow, fast, 20 samples each | CI | met |
+| staircase | 4 LSB | 0.508 (typical), 0.543 (slow), 0.602 (fast), 0.790 LSB (fast_cold) | every corner | CI | met |
+| conversion_time | 60 ns | 49.6 ns at -40 C, 50.4 ns at 125 C | slow | CI | met |
+| conversion_time_stretch | 40 ns | 50.4 ns | slow | CI | missed (stretch, gates nothing) |
+| threshold_spread | 2 LSB | 0.45 to 0.63 (typical), 0.49 to 0.90 (slow), 0.50 to 0.99 LSB (fast), bounds from 0.5 LSB brackets | typical, slow, fast, 20 samples each | CI | met |
 | sfdr | 66 dB | 72.4 dB (fast, -40 C) to 83.5 dB (slow, -40 C) | typical, slow, fast at -40 and 125 C | CI | met |
 | sndr | 58 dB | none | | the model is not built | open |
-| power | 250 µW | 179.4 µW | typical | CI | met |
+| power | 250 µW | 180.0 µW | typical | CI | met |
 | model_agreement | 1 LSB | none | | the model is not built | open |
 
 The typical staircase has 523.7 codes a volt, a full scale of 1.955 V peak to peak, and its slowest
-conversion takes 33.5 ns. The full scale is 1.958, 1.952 and 1.952 V at slow, fast and fast_cold.
+conversion takes 33.4 ns. The full scale is 1.958, 1.952 and 1.952 V at slow, fast and fast_cold.
 The thresholds of the mismatch bench come from decisions (design review, DR16). CI brackets each
 one to 0.5 LSB and bounds the spread from the brackets' outer ends, so the figure can only read
 high. At 0.08 LSB the same search agreed with direct decisions at the found threshold ±0.05 LSB for
 every latch at typical (samples 1 and 2, before the switch and equaliser changes) and at fast
 (sample 1). The mean of the ten thresholds, the untrimmed offset, has an rms over the 20 samples of
-1.28 LSB at typical, 0.87 at slow and 2.72 at fast (CI).
+1.28 LSB at typical, 0.85 at slow and 2.72 at fast (CI).
 
 The project's own rows hold the plan's block budgets and the cases of the design review. All
 figures are from CI.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
-| preamp_gain_latch1, _latch10 | at least 6 | 52.7 (fast, latch 10) to 202.9 (fast, latch 1) | every corner | met |
+| preamp_gain_latch1, _latch10 | at least 6 | 55.7 (fast, latch 10) to 200.9 (fast, latch 1) | every corner | met |
 | latch_load_balance | 0.1 fF | 0.0043 fF at most | every corner | met |
 | quantizer_wrong, _missing | 0 | 0 and 0 | every corner | met |
 | reset_residue | 0.1 LSB | 0.043 LSB | fast | met |
-| latch_offset_division | at least 13 | at least 51 (the shift stayed within the 0.1 LSB bisection; 1,244 when bisected to 0.005 LSB in a sim run) | fast | met |
-| settle_error | 0.25 LSB | 0.342 (typical), 0.260 (slow), 0.177 (fast), 0.219 LSB (fast_cold) | every corner | open |
+| latch_offset_division | at least 13 | at least 51 (the shift stayed within the 0.1 LSB bisection; 1,244 when bisected to 0.005 LSB in a sim run before the latch change) | fast | met |
+| settle_error | 0.25 LSB | 0.0209 (typical), 0.0065 (slow), 0.0602 (fast), 0.0397 LSB (fast_cold), settling bench at RELTOL 1e-4 | every corner | met |
 | driver_settling | 0.6 ns | 1.00 to 1.36 ns | every corner | open |
-| hold_droop | 0.1 LSB | 0.055 LSB | fast | met |
+| hold_droop | 0.1 LSB | 0.056 LSB | fast | met |
 | topplate_hd3 | -72 dBc | -104.6 dBc (slow) at worst | typical, slow, fast | met |
 | boost_track_time | 1 µs | 4.82 µs | fast | met |
 | switch_ron | 30 Ω | 18.7 Ω | fast | met |
 | switch_stress | 1.32 V | 1.573 V for about 60 ps | fast | open |
 
-The settle_error row is open because its estimate, taken from the plates' tail over the 0.2 ns
-before each enable, finds that tail turning back by about 0.1 LSB as the quantizer moves, and bounds
-such tails high (design review, DR23). The 0.055 LSB given earlier for the typical staircase came
-from a netlist that still had the 4 µm delay capacitor.
+The settle_error row reads the settling bench, three conversions with large early steps at RELTOL
+1e-4. Read from the staircase at RELTOL 1e-3 it had been 0.342 LSB at typical, because the plates'
+tails there carry about 0.1 LSB of integration error. At RELTOL 1e-4 the estimate agreed with a
+direct comparison against fully settled plates within 0.005 LSB (failure note on the settling
+estimate; design review, DR23). The hold_droop bench also runs at RELTOL 1e-3 and reads high by
+0.03 to 0.05 LSB (0.0203 LSB at 1e-4 in a review run).
 
 The quantizer is drawn (doc/layout.md) and signed off alone by `signoff/quantizer.toml`: zero DRC
 errors and an LVS match, 39,894 µm² (CI). In the same run the quantizer bench on the extracted
-netlist decided all 40 decisions right at typical, fast and fast_cold, but missed 14 and took 12
-wrong at slow, because the drawn wiring doubles each decision step. The converter benches therefore
+netlist decided all 40 decisions right at fast and fast_cold, but missed 15 and took 13 wrong at
+slow, because the drawn wiring doubles each decision step, and at typical latch 10 missed its one
+decision at 0.5 V common mode and +1 mV, which finished just in time before the latch change. The converter benches therefore
 still simulate the quantizer's schematic with estimated wire loads.
 
 Every open row is listed with its reason in `signoff/pending`, which also lists the parts not built
-yet (the real-number model and its planted fault), the review's open case, the crossed corner that
-fails and the integrator stalls described below. The planted faults that are built are the boost
+yet (the real-number model and its planted fault), the review's open case and the integrator stalls
+described below. The planted faults that are built are the boost
 capacitor at a fifth of its area, caught by boost_track_time, and the common-centroid gate strap
 crossed to the wrong input, caught by LVS (both in CI).
 
@@ -147,33 +150,34 @@ benches run their decks on every core when run alone and one at a time under `ma
 
 ## Simulation cost
 
-A conversion of the whole converter takes about 1,000 to 1,500 time points at RELTOL 1e-3 (CI, 1,201
-at typical, 1,411 at slow, 989 at fast and 1,509 at fast_cold). A time point costs about 25 ms when a
-deck runs alone and more than twice that with every core busy. The figures below are from CI.
+A conversion of the whole converter takes about 1,000 to 1,300 time points at RELTOL 1e-3 (CI, 971
+at typical, 1,017 at slow, 994 at fast and 1,308 at fast_cold, stalled runs included). A time point
+costs about 25 ms when a deck runs alone and more than twice that with every core busy. The figures
+below are from CI.
 
 | bench | runs in `make check` | CPU-minutes of one run |
 |---|---|---|
-| staircase (eight decks, one at a time) | 5 | 50 to 84 |
-| mismatch (one converter conversion, then 2 to 5 harness rounds) | 60 | 2.3 to 6.6 |
-| conversion (one first decision a round, then 3 conversions) | 2 | 6.7 and 9.4 |
-| latch_division | 1 | 10.6 |
-| sample_hold (RELTOL 1e-5, full amplitude) | 6 | 7 to 8.5 minutes of wall time |
+| staircase (eight decks, one at a time) | 5 | 46 to 66 |
+| mismatch (one converter conversion, then 2 to 5 harness rounds) | 60 | 2.3 to 6.8 |
+| conversion (one first decision a round, then 3 conversions) | 2 | 6.4 and 8.9 |
+| latch_division | 1 | 12.8 |
+| settling (four conversions at RELTOL 1e-4) | 4 | 5 to 7 minutes of wall time |
+| sample_hold (RELTOL 1e-5, full amplitude) | 6 | about 8 minutes of wall time |
 | quantizer, boost_hold and the other block benches | 4 each, or 1 to 3 | under 5 minutes of wall time each |
 
-Under `make check` the two configurations run side by side, each with one bench per core, so up
-to 16 ngspice processes share the 8 cores until `signoff/quantizer.toml` ends (about 25 minutes
-in). The clean-clone `make check` of commit f40012e took 100 minutes on 8 cores, more than the 45
-minutes aimed at and within CI's 120. The CI run of commit 7edf94c had not finished in 120 minutes.
-Converter decks stall now and then with 'Timestep too small ... trouble with node "vref"', and each
-staircase was then one deck of 65 conversions, which the bench ran again at RELTOL 1e-4 at three
-times its cost. The stalls come from the sampling switches' hold circuit, which runs from VREF
-(failure note on the stall at VREF); they are not removed yet. The staircase now runs as
-eight decks, the supplies ramp with a breakpoint every 0.5 ns, which ended the stalls at power-up,
-and a stalled deck is run again with wider pivoting before RELTOL 1e-4. In the run of f40012e, 43
-runs of a deck stalled, and each staircase, conversion and mismatch run prints its count as stalled_decks.
-Commit c4ed9f3 keeps the conversions that a stalled staircase deck finished and converts only
-the rest again, which cut one such stall from 33,833 time points to 10,466. It was run on that deck
-and on a whole staircase at fast, which gave the figures of CI again (0.640 LSB, settle_error 0.177
-LSB, 234.0 µW; every deck stalled in its discarded first conversion and ran again with wider
-pivoting), not in a whole `make check`. Such a deck now starts again with wider pivoting at once,
-which gave the same figures at fast in 54.8 CPU-minutes against 61.2.
+Under `make check` the two configurations run side by side, `signoff/foysar.toml` with one bench per
+core and `signoff/quantizer.toml` with two runs at a time, so at most ten ngspice processes share the
+8 cores. The clean-clone `make check` of commit 222b767 took 94 minutes, more than the 45 minutes
+aimed at and within CI's 120 (the CI run of commit b397944 took 109). The staircases end after 52 to
+71 minutes, and the rows that signoff starts after them (sample_hold, the settling bench, latch_division
+and the planted fault) take the rest. Nothing was left out to shorten it.
+
+Converter decks stall now and then with 'Timestep too small ... trouble with node "vref"' (39 runs
+of a deck in that `make check`, 43 in the one before). Two causes were tried and ruled out: a
+separate reference branch for the sampling switches' hold circuit (design review, withdrawn change)
+and the latch's regenerative nodes floating before its enable, whose fix removed false decisions at
+RELTOL 1e-3 but not the stalls (failure notes on the stall at VREF and on latch nodes floating before
+the enable). A stalled staircase deck keeps the conversions it finished and converts only the rest
+in a new deck. Any other deck that stalls is run again with wider pivoting, then at RELTOL 1e-4, and
+a deck that starts at RELTOL 1e-4 is run again with wider pivoting. Each staircase, conversion,
+mismatch and settling run prints its count as stalled_decks.

@@ -92,16 +92,20 @@ come in as a SPICE include, so they stay schematic.
 | area | 39,894 µm² |
 | planted fault (centroid strap crossed to TOPN) | caught by LVS |
 
-The quantizer bench on the extracted netlist, 40 decisions a corner, run with the equaliser at
-2 µm and the delay capacitor at 4 µm (DRC and LVS were repeated after both grew, the bench was not):
+The quantizer bench on the extracted netlist, 40 decisions a corner, in the clean-clone `make check`
+of commit 222b767 (the latch's precharge held until its enable):
 
 | corner | wrong | missing | first decision | last decision, +1 mV at 0.5 V | VDD power |
 |---|---|---|---|---|---|
-| typical | 0 | 0 | 3.83 ns | 63.5 ns | 239 µW |
-| slow | 11 | 14 | 7.89 ns | latch 5 at 56.9 ns | 148 µW |
-| fast | 0 | 0 | 2.97 ns | 49.1 ns | 333 µW |
-| fast_cold | 0 | 0 | 2.29 ns | 41.7 ns | 284 µW |
+| typical | 1 | 1 | 4.11 ns | latch 9 at 62.2 ns | 248 µW |
+| slow | 13 | 15 | 8.44 ns | latch 5 at 61.9 ns | 142 µW |
+| fast | 0 | 0 | 3.21 ns | 54.0 ns | 345 µW |
+| fast_cold | 0 | 0 | 2.45 ns | 45.9 ns | 294 µW |
 
 On the schematic at typical the same bench decides first at 1.81 ns and last at 32.8 ns with 110 µW.
 The wiring of the drawn cells doubles each decision step, and at slow only latches 1 to 5 decide
-within the 69 ns window, so the slow corner fails.
+within the 69 ns window, so the slow corner fails. At typical, in the clean-clone run of commit
+f40012e before the latch change, latch 9 decided at 59.6 ns and latch 10 at 66.6 ns. With the change
+latch 9 decides at 62.2 ns and latch 10 not within the window. On the drawn wiring each decision step
+grew by about 0.3 ns, far more than the 10 to 14 ps that the change costs on the schematic, and this
+has not been looked into.

@@ -55,9 +55,8 @@ Options tried earlier on stalled decks of the unchanged circuit:
 | first CLK edge at 12 ns instead of 20, which shortens the quantizer's toggling at power-up and saves a fifth of a one-conversion deck's points | | 4 of 8 stalled at typical, so the edge stayed at 20 ns |
 
 Holding each latch's precharge until its enable (failure note on latch nodes floating before the
-enable) removed the false decisions of floating latches and made the stalls rarer (none in a whole
-staircase at typical, none in four decks at fast), but a fast_cold staircase deck and two conversion
-decks at slow still stalled after it. Not fixed. The staircase runs as eight decks, and a deck that stalls keeps the conversions it finished while its other
+enable) removed the false decisions of floating latches but not the stalls: the clean-clone `make
+check` of that change had 39 stalled deck runs against 43 before. Not fixed. The staircase runs as eight decks, and a deck that stalls keeps the conversions it finished while its other
 levels go to a new deck. Typical deck 2 of the clean-clone run stalled at 754 ns, and its last two levels,
 converted again in a new deck, gave the same codes as the rerun at RELTOL 1e-4, in 10,466 time points
 against 33,833 for the stalled run, its stall again with pivrel 1e-2 and the rerun. A deck of the other benches that stalls, or a staircase deck that stalls before it

@@ -24,21 +24,23 @@ costs 10 to 14 ps for each decision and about 1 µW (design review, review of th
 
 | run, schematic | before | after |
 |---|---|---|
-| staircase, typical, decks that stalled | 2 of 8 (clean-clone run of f40012e) | 0 of 8 |
+| staircase, typical, decks that stalled | 2 of 8 (clean-clone run of f40012e) | 0 of 8 (here and in the clean-clone run) |
 | staircase, typical, time points of deck 0 | 8,862 | 8,641 |
 | staircase, typical, error and power | 0.508 LSB, 179.4 µW | 0.508 LSB, 180.0 µW |
-| staircase, fast, decks that stalled | 8 of 8, each in its discarded first conversion | 0 of the 4 run to the end |
+| staircase, fast, decks that stalled | 8 of 8, each in its discarded first conversion | 0 of 8 (clean-clone run) |
 | settling bench at the fast_long_delay crossing, RELTOL 1e-3 | 959, 23, 567 | 997, 26, 673 |
 
-The stalls are fewer but not gone. A `make check` of the change, stopped after about 35 minutes,
-had a fast_cold staircase deck stall at 171 ns and two conversion decks at slow and -40 C at 55 ns,
-so the stall has a cause besides the floating nodes, and the fallbacks of the stall note stay.
+The stalls did not become fewer. The clean-clone `make check` of the change had 39 stalled deck runs
+against 43 in that of f40012e: the staircase decks that stalled were 0 at typical and 0 at fast
+(against 2 and 8), but 7 at slow and 5 at fast_cold (against 3 and 2). So the stall has another
+cause, and the fallbacks of the stall note stay.
 
 One false decision of the same kind remains at RELTOL 1e-3. In the stretched settling check at typical, latch
 2 decided at its enable, before FIRE rose, and +0.93 V read 639. At RELTOL 1e-4 it decided
 correctly. The stretched run is only a check, so the settling check now runs both its decks at
 RELTOL 1e-4.
 
-Runs: staircase bench at typical and fast (`signoff sim`, schematic), the settling bench at
+Runs: staircase bench at typical and fast (`signoff sim`, schematic), the clean-clone `make check` of
+the change, the settling bench at
 fast_long_delay and the settling check at typical from `studies/studies.toml`, and the stretched
 deck again with its stop time changed and at RELTOL 1e-4.
