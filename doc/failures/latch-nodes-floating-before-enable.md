@@ -44,3 +44,10 @@ Runs: staircase bench at typical and fast (`signoff sim`, schematic), the clean-
 the change, the settling bench at
 fast_long_delay and the settling check at typical from `studies/studies.toml`, and the stretched
 deck again with its stop time changed and at RELTOL 1e-4.
+
+The change slowed the drawn quantizer more than the schematic. In the clean-clone `make check` of
+commit 222b767 the quantizer bench on the extracted netlist at typical decided latch 9 at 62.2 ns
+(59.6 ns before the change) and missed latch 10 at 0.5 V common mode and +1 mV, one wrong and one
+missing decision where there were none. Each step grew by about 0.3 ns on the drawn wiring against
+10 to 14 ps on the schematic. The cause is not found. The case is in the pending list under the
+quantizer rows, with the slow corner that failed before.

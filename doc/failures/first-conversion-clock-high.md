@@ -1,0 +1,14 @@
+# First conversion with CLK high from power-up
+
+A deck of the typical staircase was run with CLK held high while the supplies ramped, so that the
+quantizer stays reset instead of toggling before the first clock edge (that toggling costs about a
+fifth of the time points of a one-conversion deck). The first conversion then did not finish: DONE
+never rose before the next CLK rise, and the bits read 448. The second conversion gave the same code
+(14) as the deck with CLK low at power-up. The boost capacitors charge while CLK is low, so with CLK
+high from the start the first sampling edge comes with an uncharged boost capacitor, as the README
+and datasheet already state for the first conversion after power-up.
+
+Nothing was changed. The benches keep CLK low until its first rise at 20 ns and discard the first
+conversion where they convert more than one level.
+
+Run: typical staircase deck 0 cut at 221 ns, with and without CLK high in the ramp, schematic.
