@@ -80,8 +80,8 @@ set resistor_segments 10
 
 # drawing pitches
 set device_gap 0.1
-set track_pitch 0.45
-set trunk_pitch 0.5
+set track_pitch 0.75
+set trunk_pitch 1.0
 set channel_edge 0.45
 set bus_pitch 0.6
 
@@ -124,6 +124,8 @@ proc generator_args {kind w l nf} {
     switch $kind {
         nmos { return [list sg13g2::sg13_lv_nmos w $w l $l nf $nf m 1 topc 1 botc 0 guard 1 conn_gates 1 \
                            set_y_to_guard 0.55 {*}$vias] }
+        nmosd { return [list sg13g2::sg13_lv_nmos w $w l $l nf $nf m 1 topc 0 botc 1 guard 1 conn_gates 1 \
+                           set_y_to_guard 0.55 {*}$vias] }
         pmos { return [list sg13g2::sg13_lv_pmos w $w l $l nf $nf m 1 topc 0 botc 1 guard 1 conn_gates 1 \
                            set_y_to_guard 0.55 {*}$vias] }
         rppd { return [list sg13g2::rppd w $w l $l nx 1 bar 0 guard 0] }
@@ -156,7 +158,7 @@ proc measure {kind w l nf} {
     select top cell
     lassign [box values] x1 y1 x2 y2
     set result [dict create width [expr {$x2 - $x1}] height [expr {$y2 - $y1}] origin [list $use_x $use_y]]
-    if {$kind eq "nmos" || $kind eq "pmos"} {
+    if {$kind in {nmos nmosd pmos}} {
         set drain [find_label D]
         if {$drain eq {}} { set drain [find_label D0] }
         set source [find_label S]
@@ -195,8 +197,9 @@ proc place {kind w l nf inst x y} {
 # above it. Metal2 stubs take drain, source, gate and bulk to their tracks, and Metal4 trunks join a
 # net's tracks across channels. A port's trunk also reaches the height of its Metal5 bus.
 #
-# a row is a kind (nmos, pmos or passive) and a list of {inst size_key parts nf drain gate source}.
-# NMOS gates face up and PMOS gates face down, so the gates of a row share one channel.
+# a row is a kind (nmos, nmosd, pmos or passive) and a list of {inst size_key parts nf drain gate
+# source}. NMOS gates face up and PMOS gates face down, so the gates of a row share one channel. An
+# nmosd row has its gates facing down, like a PMOS row.
 #
 # the two matched nets get tracks of equal extent between VSS shields, and trunks of equal length over
 # the middle of their devices with no other trunk near.
@@ -261,10 +264,11 @@ proc build_cell {cell rows ports trunk_order {matched {}}} {
             set g [measure $kind $w $l $nf]
             lappend placements [list $r $kind $w $l $nf $inst $x [dict get $g height] [dict get $g width] \
                 [dict get $g ring_bottom] [dict get $g ring_top]]
-            set side_sd [expr {$kind eq "nmos" ? "lo" : "hi"}]
-            set side_gate [expr {$kind eq "nmos" ? "hi" : "lo"}]
+            set up [expr {$kind in {pmos nmosd}}]
+            set side_sd [expr {$up ? "hi" : "lo"}]
+            set side_gate [expr {$up ? "lo" : "hi"}]
             set narrow [expr {$w < 0.7 || $l >= 0.5}]
-            set pad_sd [expr {$narrow ? ($kind eq "nmos" ? -1 : 1) : 0}]
+            set pad_sd [expr {$narrow ? ($up ? 1 : -1) : 0}]
             for {set i 0} {$i <= $nf} {incr i} {
                 set tx [expr {$x + [dict get $g column] + $i * [dict get $g pitch]}]
                 set net [expr {$i % 2 == 0 ? $drain : $source}]
@@ -277,7 +281,7 @@ proc build_cell {cell rows ports trunk_order {matched {}}} {
         }
         if {$kind ne "passive"} {
             # bulk rail along the guard rings, tied at the left end of the row
-            set bulk [expr {$kind eq "nmos" ? "VSS" : "VDD"}]
+            set bulk [expr {$kind eq "pmos" ? "VDD" : "VSS"}]
             lappend terminals [list $bulk -0.7 rail $r [expr {$kind eq "nmos" ? "lo" : "hi"}] metal2 -1 0]
         }
         lappend row_heights $height
@@ -300,6 +304,13 @@ proc build_cell {cell rows ports trunk_order {matched {}}} {
         }
         lappend stub_x($r.$side.$net) $tx
         lappend stub_x($net) $tx
+    }
+
+    # the VSS trunk also holds the shields of the matched tracks, so it must clear every channel of
+    # the matched nets
+    if {$matched ne {}} {
+        foreach net $matched { lappend net_channels(VSS) {*}$net_channels($net) }
+        set net_channels(VSS) [lsort -integer -unique $net_channels(VSS)]
     }
 
     # trunks: the given order at the left end, the matched pair over its devices, every other one
@@ -446,7 +457,7 @@ proc build_cell {cell rows ports trunk_order {matched {}}} {
     foreach placement $placements {
         lassign $placement r kind w l nf inst x height width
         set base [lindex $row_base $r]
-        set lly [expr {$kind eq "pmos" ? $base + [lindex $row_heights $r] - $height : $base}]
+        set lly [expr {$kind in {pmos nmosd} ? $base + [lindex $row_heights $r] - $height : $base}]
         lappend device_y $lly
         place $kind $w $l $nf $inst [expr {$x + $left}] $lly
         if {$kind eq "cmim"} {
@@ -476,7 +487,7 @@ proc build_cell {cell rows ports trunk_order {matched {}}} {
     for {set r 0} {$r < $row_count} {incr r} { lappend rail_y {} }
     foreach placement $placements device_lly $device_y {
         lassign $placement r kind w l nf inst x height width ring_bottom ring_top
-        if {$kind ne "nmos" && $kind ne "pmos"} continue
+        if {$kind ni {nmos nmosd pmos}} continue
         set x1 [expr {$x + $left - $device_gap - 0.6}]
         set x2 [expr {$x + $left + $width}]
         if {$kind eq "nmos"} {
@@ -492,7 +503,7 @@ proc build_cell {cell rows ports trunk_order {matched {}}} {
         set right [expr {$left + [lindex $row_extents $r] - $device_gap}]
         set base [lindex $row_base $r]
         set top [expr {$base + [lindex $row_heights $r]}]
-        if {$kind eq "nmos" || $kind eq "pmos"} {
+        if {$kind in {nmos nmosd pmos}} {
             set y [lindex $rail_y $r]
             rect metal1 [expr {$left - 1.0}] [expr {$y - 0.22}] [expr {$left + 0.5}] [expr {$y + 0.22}]
         }
@@ -585,105 +596,112 @@ proc build_cell {cell rows ports trunk_order {matched {}}} {
 
     set cellinfo($cell.width) [expr {$left + [tcl::mathfunc::max {*}$row_extents]}]
     set cellinfo($cell.height) $cell_height
-    if {[lindex $rows end 0] eq "passive" && [lindex $row_base end] - 2.0 < $::bus_top + 0.5} {
-        error "$cell: the buses reach [expr {$::bus_top + 0.5}] um, under the capacitor at [lindex $row_base end] um"
-    }
     puts "$cell: [snap $cellinfo($cell.width)] x [snap $cell_height] um"
 }
 
-# Metal5 buses of the assembly cross the cells low down, below the ready cell's capacitor, and meet
-# the port trunks there. XP and XN lie 1.8 um from their VSS shields, the rest 1.2 um apart.
-set y 0.8
-foreach name {PIN VDD RST RDYB EN IDLE VSS XP VSS XN VSS} pitch {1.2 1.2 1.2 1.2 1.2 1.8 1.8 1.8 1.8 1.8 0} {
+# Metal5 buses of the assembly run in a band below the cells, clear of the cells' wiring, and the
+# port trunks come down to them. XP and XN lie at the bottom, 3 um from their VSS shields, and the
+# rest 1.2 um apart.
+set y -1.0
+foreach name {IDLE EN EN RDYB RST VDD PIN VSS XN VSS XP VSS} pitch {1.2 1.2 1.2 1.2 1.2 1.2 1.2 3.0 3.0 3.0 3.0 0} {
     lappend bus_y($name) $y
-    set y [expr {$y + $pitch}]
+    set y [expr {$y - $pitch}]
 }
-set bus_top $y
 foreach name {START ENOUT} { set bus_y($name) $bus_y(EN) }
-set bus_y(NEXT) [list $bus_y(EN) [lindex $bus_y(VSS) 0]]
+set bus_y(NEXT) [list {*}$bus_y(EN) [lindex $bus_y(VSS) 0]]
 foreach name {P N D READY TOPP TOPN} { set bus_y($name) $bus_y(PIN) }
 set pin_y $bus_y(PIN)
 
-# latch: input pair interdigitated in the lower row
+# latch: input pair interdigitated in the lower row with its gates facing the buses below, and in
+# every row the A side left of the B side, so that A and B stay short and equal
 build_cell latch {
-    {nmos {
-        {XMH1 XMH1 1 1 A B H}
+    {nmosd {
+        {XMF2 XMF2 1 1 F RSTB VSS}
+        {XMF1 XMF1 1 1 H RDY F}
         {XMS1 XMS1 1 1 A FIRE DA}
         {XMI1a XMI1 2 1 DA XP S}
         {XMI2a XMI2 2 1 DB XN S}
         {XMI2b XMI2 2 1 DB XN S}
         {XMI1b XMI1 2 1 DA XP S}
         {XMS2 XMS2 1 1 B FIRE DB}
-        {XMH2 XMH2 1 1 B A H}
         {XMT XMT 1 1 S FIRE VSS}
-        {XMF1 XMF1 1 1 H RDY F}
-        {XMF2 XMF2 1 1 F RSTB VSS}
     }}
     {nmos {
-        {XMOPN XMOPN 1 1 P B VSS}
-        {XMODN XMODN 1 1 D B VSS}
-        {XMY1 XMY1 1 1 RDYB D VSS}
-        {XMY2 XMY2 1 1 RDYB DN VSS}
-        {XMRDN XMRDN 1 1 RDY RDYB VSS}
         {XMRIN XMRIN 1 1 RSTB RST VSS}
-        {XMG1 XMG1 1 1 FIREB EN G}
-        {XMG2 XMG2 1 1 G RDYB VSS}
-        {XMFIN XMFIN 1 1 FIRE FIREB VSS}
-        {XMODNN XMODNN 1 1 DN A VSS}
+        {XMRDN XMRDN 1 1 RDY RDYB VSS}
+        {XMY2 XMY2 1 1 RDYB DN VSS}
         {XMONN XMONN 1 1 N A VSS}
+        {XMODNN XMODNN 1 1 DN A VSS}
+        {XMH1 XMH1 1 1 A B H}
+        {XMH2 XMH2 1 1 B A H}
+        {XMODN XMODN 1 1 D B VSS}
+        {XMOPN XMOPN 1 1 P B VSS}
+        {XMY1 XMY1 1 1 RDYB D VSS}
+        {XMG2 XMG2 1 1 G RDYB VSS}
+        {XMG1 XMG1 1 1 FIREB EN G}
+        {XMFIN XMFIN 1 1 FIRE FIREB VSS}
     }}
     {pmos {
-        {XMX1 XMX1 1 1 A B VDD}
-        {XMR1 XMR1 1 1 A EN VDD}
-        {XMS3 XMS3 1 1 A FIREB DA}
-        {XMQ1 XMQ1 1 1 DA FIRE VDD}
-        {XMQ2 XMQ2 1 1 DB FIRE VDD}
-        {XMS4 XMS4 1 1 B FIREB DB}
-        {XMR2 XMR2 1 1 B EN VDD}
-        {XMX2 XMX2 1 1 B A VDD}
         {XMRIP XMRIP 1 1 RSTB RST VDD}
+        {XMR1 XMR1 1 1 A EN VDD}
+        {XMQ1 XMQ1 1 1 DA FIRE VDD}
+        {XMS3 XMS3 1 1 A FIREB DA}
+        {XMX1 XMX1 1 1 A B VDD}
+        {XMX2 XMX2 1 1 B A VDD}
+        {XMS4 XMS4 1 1 B FIREB DB}
+        {XMQ2 XMQ2 1 1 DB FIRE VDD}
+        {XMR2 XMR2 1 1 B EN VDD}
     }}
     {pmos {
-        {XMOPP XMOPP 1 1 P B VDD}
-        {XMODP XMODP 1 1 D B VDD}
-        {XMY3 XMY3 1 1 Y D VDD}
-        {XMY4 XMY4 1 1 RDYB DN Y}
         {XMRDP XMRDP 1 1 RDY RDYB VDD}
-        {XMG3 XMG3 1 1 FIREB EN VDD}
-        {XMG4 XMG4 1 1 FIREB RDYB VDD}
-        {XMFIP XMFIP 1 1 FIRE FIREB VDD}
-        {XMODNP XMODNP 1 1 DN A VDD}
+        {XMY4 XMY4 1 1 RDYB DN Y}
         {XMONP XMONP 1 1 N A VDD}
+        {XMODNP XMODNP 1 1 DN A VDD}
+        {XMY3 XMY3 1 1 Y D VDD}
+        {XMODP XMODP 1 1 D B VDD}
+        {XMOPP XMOPP 1 1 P B VDD}
+        {XMG4 XMG4 1 1 FIREB RDYB VDD}
+        {XMG3 XMG3 1 1 FIREB EN VDD}
+        {XMFIP XMFIP 1 1 FIRE FIREB VDD}
     }}
 } {XP XN EN RST P N D RDYB VDD VSS} {} {XP XN}
 
-# ready cell: delay resistor and capacitor above the gates
+# wider pitches in the ready cell, since the delay nodes R2 and RC each cost tens of picoseconds a
+# decision for every femtofarad of wiring
+set track_pitch 0.9
+set trunk_pitch 1.2
+
+# ready cell: delay resistor and capacitor above the gates, the first delay stage under the
+# resistor's start and the later stages under its end and the capacitor
 build_cell ready {
     {nmos {
+        {XMD1N XMD1N 1 1 R1 READY VSS}
+        {XMAN XMAN 1 1 READY RDYB VSS}
         {XMK1 XMK1 1 1 IDLE EN K}
         {XMK2 XMK2 1 1 K RDYB VSS}
-        {XME2 XME2 1 1 ENOUT RST VSS}
-        {XME1 XME1 1 1 ENOUT R3 VSS}
-        {XMAN XMAN 1 1 READY RDYB VSS}
-        {XMD1N XMD1N 1 1 R1 READY VSS}
         {XMD2N XMD2N 1 1 R2 RC VSS}
         {XMD3N XMD3N 1 1 R3 R2 VSS}
+        {XME1 XME1 1 1 ENOUT R3 VSS}
+        {XME2 XME2 1 1 ENOUT RST VSS}
     }}
     {pmos {
+        {XMD1P XMD1P 1 1 R1 READY VDD}
+        {XMAP XMAP 1 1 READY RDYB VDD}
         {XMU1 XMU1 1 1 IDLE RDYB U}
         {XMU2 XMU2 1 1 U NEXT VDD}
-        {XME3 XME3 1 1 E RST VDD}
-        {XME4 XME4 1 1 ENOUT R3 E}
-        {XMAP XMAP 1 1 READY RDYB VDD}
-        {XMD1P XMD1P 1 1 R1 READY VDD}
         {XMD2P XMD2P 1 1 R2 RC VDD}
         {XMD3P XMD3P 1 1 R3 R2 VDD}
+        {XME4 XME4 1 1 ENOUT R3 E}
+        {XME3 XME3 1 1 E RST VDD}
     }}
     {passive {
         {XRD XRD 1 1 R1 RC {}}
         {XCD XCD 1 1 RC VSS {}}
     }}
-} {RDYB EN NEXT RST ENOUT READY IDLE VDD VSS} {EN RST NEXT ENOUT}
+} {RDYB EN NEXT RST ENOUT READY IDLE VDD VSS} {}
+
+set track_pitch 0.75
+set trunk_pitch 1.0
 
 # preamplifier: input pair as a two-by-two common centroid between dummies, cross pair interleaved
 build_cell preamp {
@@ -793,11 +811,12 @@ set xs [trunks xpre preamp IDLE]
 for {set k 1} {$k <= 10} {incr k} { lappend xs {*}[trunks xr$k ready IDLE] }
 bus $bus_y(IDLE) $xs IDLE
 
-# enable chain: START, then EN2 to EN10 from each ready cell to the next latch and ready cell
-bus $bus_y(EN) [concat [trunks xpre preamp START] [trunks xl1 latch EN] [trunks xr1 ready EN]] START 1
+# enable chain: START, then EN2 to EN10 from each ready cell to the next latch and ready cell, on two
+# levels taken in turn, since each link overlaps the next one inside its ready cell
+bus [lindex $bus_y(EN) 0] [concat [trunks xpre preamp START] [trunks xl1 latch EN] [trunks xr1 ready EN]] START 1
 for {set k 1} {$k < 10} {incr k} {
     set next [expr {$k + 1}]
-    bus $bus_y(EN) [concat [trunks xr$k ready NEXT] [trunks xr$k ready ENOUT] \
+    bus [lindex $bus_y(EN) [expr {$k % 2}]] [concat [trunks xr$k ready NEXT] [trunks xr$k ready ENOUT] \
         [trunks xl$next latch EN] [trunks xr$next ready EN]] EN$next
 }
 for {set k 1} {$k <= 10} {incr k} {
