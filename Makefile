@@ -34,7 +34,7 @@ build/layout/quantizer.gds: layout/quantizer.tcl layout/extblock.py
 
 # doc/quantizer_layout.png: the preamplifier, latch 1 and ready cell 1
 layout-plot: build/layout/quantizer.gds
-	$${PYTHON_EXE:-python3} tools/plot_layout.py $< doc/quantizer_layout.png --width 900 --height 960 --window -1 -23 86 70
+	$${PYTHON_EXE:-python3} tools/plot_layout.py $< doc/quantizer_layout.png --width 900 --height 1000 --window -1 -23 86 74
 
 # xschem writes the top level as a commented subckt with a closing .end; the benches need a plain subckt
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc

@@ -10,27 +10,40 @@ build/layout/quantizer.gds, and `make layout-plot` draws doc/quantizer_layout.pn
 ## Floorplan
 
 The cells stand in one row on a common baseline: the preamplifier, then latch k and ready cell k
-side by side for k from 1 to 10. The Metal5 buses cross the cells low down, under the ready cells'
-capacitors, and meet the cells' port trunks through Via4.
+side by side for k from 1 to 10. The Metal5 buses run in a band below the cells, clear of their
+wiring, and the cells' port trunks come down to them through Via4.
 
 | cell | copies | size (µm) | rows, from the bottom |
 |---|---|---|---|
-| preamp | 1 | 24.7 × 64.2 | NMOS (resets, cross pair, equaliser, IDLE buffer), PMOS (tail, START and IDLE buffer), two PMOS rows of the input pair |
-| latch | 10 | 33.0 × 39.5 | NMOS core (input pair, switches, hold and tail devices), NMOS output and ready logic, PMOS core, PMOS output and ready logic |
-| ready | 10 | 24.6 × 30.5 | NMOS, PMOS, delay resistor and capacitor |
-| quantizer | 1 | 619.5 × 63.9 | all of the above |
+| preamp | 1 | 24.7 × 72.8 | NMOS (resets, cross pair, equaliser, IDLE buffer), PMOS (tail, START and IDLE buffer), two PMOS rows of the input pair |
+| latch | 10 | 34.7 × 44.3 | NMOS core with its gates facing down (hold switches, switches, input pair, tail), NMOS output and ready logic around the hold pair, PMOS core, PMOS output and ready logic |
+| ready | 10 | 23.6 × 30.9 | NMOS, PMOS, delay resistor and capacitor |
+| quantizer | 1 | 625.2 × 94.2 | all of the above, and the bus band |
 
-The sizes are those drawn with the 4 µm delay capacitor and the 2 µm equaliser. With the 4.5 µm
-capacitor and the 4 µm equaliser the quantizer covers 39,894 µm².
+The sizes are those drawn with the 4.5 µm delay capacitor and the 4 µm equaliser. The quantizer
+covers 58,884 µm², of which the bus band below the cells takes about 14,000 µm².
 
 ## Wiring
 
 Every cell is built from rows of generated devices, each with its own guard ring. NMOS gates face up
-and PMOS gates face down, and each row has a channel of Metal3 tracks below and above it. Metal2
-stubs take each drain, source, gate and bulk rail to a track of its net, and Metal4 trunks join the
-tracks of one net across channels. A trunk stands over the middle of its net's stubs, wherever no
-other trunk runs at the same height, and a port's trunk continues down to its bus. Tracks whose
-extents do not overlap share a channel row.
+and PMOS gates face down, except in the latch's lower row, whose gates face down towards the buses.
+Each row has a channel of Metal3 tracks below and above it. Metal2 stubs take each drain, source,
+gate and bulk rail to a track of its net, and Metal4 trunks join the tracks of one net across
+channels. A trunk stands over the middle of its net's stubs, wherever no other trunk runs at the
+same height, and a port's trunk continues down to its bus. Tracks whose extents do not overlap share
+a channel row.
+
+| item | latch and preamplifier | ready cell |
+|---|---|---|
+| track pitch | 0.75 µm | 0.9 µm |
+| trunk pitch | 1.0 µm | 1.2 µm |
+
+The ready cell's pitches are wider because its delay nodes R2 and RC are the most sensitive to
+wiring in the whole quantizer (see the failure note on the wiring load). In the latch, the devices
+of node A stand left of those of node B in every row, with the hold pair XMH1 and XMH2 and the
+cross pair XMX1 and XMX2 in the middle, so that A and B stay short. In the ready cell the first
+delay stage stands under the resistor's start and the later stages under its end and the
+capacitor.
 
 | layer | use |
 |---|---|
@@ -41,10 +54,11 @@ extents do not overlap share a channel row.
 | Metal5 | buses and pins of the assembly, and the capacitor's bottom plate |
 | TopMetal1 | the capacitor's top plate and its lead to Via4 |
 
-The buses, from the bottom up, are the pins, VDD, RST, RDYB1 to RDYB10, the enable chain (START, EN2
-to EN10) and IDLE, 1.2 µm apart, then VSS, XP, VSS, XN and VSS, 1.8 µm apart. Every port is labelled
-on Metal5 in the top cell. The bench's probes XP, XN, IDLE, EN2 to EN10 and RDYB1 to RDYB10 are
-labelled there too.
+The buses, from the cells down, are IDLE, the enable chain on two levels, RDYB1 to RDYB10, RST,
+VDD and the pins, 1.2 µm apart, then VSS, XN, VSS, XP and VSS, 3 µm apart. The enable chain (START,
+EN2 to EN10) takes its two levels in turn, since each link overlaps the next one inside its ready
+cell. Every port is labelled on Metal5 in the top cell. The bench's probes XP, XN, IDLE, EN2 to EN10
+and RDYB1 to RDYB10 are labelled there too.
 
 ## Matching
 
@@ -54,10 +68,13 @@ rows. The cross pair XMC1 and XMC2 is interleaved A B B A in 6 µm units. Each l
 XMI1 and XMI2 is interleaved A B B A in 1 µm units.
 
 XP and XN run between VSS shields on Metal5 and meet the preamplifier and every latch at a pair of
-trunks 1 µm apart, so both buses have equal length and equal neighbours. Inside the preamplifier and
-each latch the two trunks have equal length over the middle of their devices, with no other trunk
-within 3 µm, and in every channel the two nets' tracks have equal extent between three VSS shield
-tracks.
+trunks 2 µm apart, so both buses have equal length and equal neighbours. The XN trunk runs on past
+its own bus to the depth of the XP bus, so that both trunks have the same length. Inside the
+preamplifier and each latch the two trunks have equal length over the middle of their devices,
+with no other trunk within 3 µm, and in every channel the two nets' tracks have equal extent
+between three VSS shield tracks. On the extracted netlist XP carries 136.7 fF of wiring and XN
+139.5 fF. Wider bus spacing or wider pitches lowered both but pulled them 4 to 8 fF apart, and an
+imbalance of 6.8 fF once flipped every decision.
 
 ## Kit workarounds
 
@@ -89,23 +106,23 @@ come in as a SPICE include, so they stay schematic.
 |---|---|
 | DRC, kit deck | 0 errors |
 | LVS | match |
-| area | 39,894 µm² |
+| area | 58,884 µm² |
 | planted fault (centroid strap crossed to TOPN) | caught by LVS |
 
-The quantizer bench on the extracted netlist, 40 decisions a corner, in the clean-clone `make check`
-of commit 222b767 (the latch's precharge held until its enable):
+The quantizer bench on the extracted netlist, 40 decisions a corner, in the sign-off run
+`signoff run signoff/quantizer.toml` of commit 96f9659:
 
 | corner | wrong | missing | first decision | last decision, +1 mV at 0.5 V | VDD power |
 |---|---|---|---|---|---|
-| typical | 1 | 1 | 4.11 ns | latch 9 at 62.2 ns | 248 µW |
-| slow | 13 | 15 | 8.44 ns | latch 5 at 61.9 ns | 142 µW |
-| fast | 0 | 0 | 3.21 ns | 54.0 ns | 345 µW |
-| fast_cold | 0 | 0 | 2.45 ns | 45.9 ns | 294 µW |
+| typical | 0 | 0 | 3.26 ns | 58.7 ns | 199 µW |
+| slow | 8 | 10 | 6.60 ns | latch 6 at 62.2 ns | 136 µW |
+| fast | 0 | 0 | 2.61 ns | 46.3 ns | 279 µW |
+| fast_cold | 0 | 0 | 1.96 ns | 39.1 ns | 240 µW |
 
 On the schematic at typical the same bench decides first at 1.81 ns and last at 32.8 ns with 110 µW.
-The wiring of the drawn cells doubles each decision step, and at slow only latches 1 to 5 decide
-within the 69 ns window, so the slow corner fails. At typical, in the clean-clone run of commit
-f40012e before the latch change, latch 9 decided at 59.6 ns and latch 10 at 66.6 ns. With the change
-latch 9 decides at 62.2 ns and latch 10 not within the window. On the drawn wiring each decision step
-grew by about 0.3 ns, far more than the 10 to 14 ps that the change costs on the schematic, and this
-has not been looked into.
+The drawn wiring still makes each decision step about 1.8 times the schematic's at typical (6.2 ns
+against 3.4 ns) and about 1.9 times at slow (11.1 ns at 0.5 V), so at slow only latches 1 to 6
+decide within the 69 ns window at 0.5 V common mode, and latches 1 to 9 at 0.03 V. The failure note
+on the wiring load gives the attempts and what each net costs. At slow the schematic itself leaves
+only about 1.2 ns a step for wiring, so the slow corner needs a cell style with far less wiring than
+rows of generated devices with their own guard rings.
