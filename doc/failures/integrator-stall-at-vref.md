@@ -64,8 +64,19 @@ finishes a conversion, is run again with pivrel 1e-2, which takes another path t
 the same RELTOL, and at 1e-4 only if that stalls too. Stalled logs are kept as `.stalledN.log`, and the
 staircase, conversion and mismatch benches print the count as stalled_decks.
 
+Later runs narrowed it further without finding it. A whole staircase at typical with KLU gave the
+same 64 codes as the clean-clone run with Sparse 1.3 and stalled in three of its eight decks, so
+the solver is not the cause. The kit's PSP 103 source has no $limit, so no device limiting keeps
+Newton from converging. Round 0 of mismatch sample 15 at fast stalls at 13.78 ns every time it is
+run at RELTOL 1e-3 (30 seconds a run), while latch 3 toggles before the first clock edge and VREF
+sits at 0.998 V. With the 50 ohm reference resistor at 1 milliohm or shorted, that deck ran
+through, but with 1 milliohm and a shorter stop time it stalled at 13.98 ns, so this too only moved
+the time steps.
+
 The case stands in the pending list as integrator_stall.
 
 Runs: staircase bench at fast and typical, the stalled decks with the option variants, with the separate
 reference and with the hold circuit's own branch, and whole staircases at typical with that branch and,
-without it, with pivrel 1e-2 from the start, schematic.
+without it, with pivrel 1e-2 from the start, schematic. `signoff sim signoff/foysar.toml
+staircase_schematic --corner typical` with KLU on every deck, and copies of round 0 of mismatch
+sample 15 at fast from the clean-clone run of commit 222b767, schematic.
