@@ -47,18 +47,18 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 test: netlists
 	python3 -m pytest -q tests
 
-# each bench runs its own decks one at a time, and the configurations run side by side, so the short
-# one does not wait for the long one; the quantizer's runs take one core and the converter's the
-# rest, so no more simulations run than there are cores
-CORES := $(shell nproc)
-QUANTIZER_JOBS := 1
-FOYSAR_JOBS := $(shell echo $$(( $(CORES) > 2 ? $(CORES) - $(QUANTIZER_JOBS) : 1 )))
+# signoff runs one bench per core, so each bench runs its own decks one at a time; the
+# configurations run side by side, so the short one does not wait for the long one. The quantizer's
+# runs are held to two at a time, so that the converter's staircases, which set the wall time, are
+# not left with half a core each while it runs. With the converter held to the seven cores that the
+# quantizer left, a clean-clone run still had sample_hold and settling running after 97 minutes.
+QUANTIZER_JOBS := 2
 
 signoff: netlists layout
 	@mkdir -p build
 	@pids=""; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  jobs="-j $(FOYSAR_JOBS)"; test $$name = quantizer && jobs="-j $(QUANTIZER_JOBS)"; \
+	  jobs=""; test $$name = quantizer && jobs="-j $(QUANTIZER_JOBS)"; \
 	  FOYSAR_WORKERS=1 signoff run $$config $$jobs >build/$$name.signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \

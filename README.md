@@ -165,9 +165,9 @@ below are from CI.
 | sample_hold (RELTOL 1e-5, full amplitude) | 6 | about 8 minutes of wall time |
 | quantizer, boost_hold and the other block benches | 4 each, or 1 to 3 | under 5 minutes of wall time each |
 
-Under `make check` the two configurations run side by side, `signoff/quantizer.toml` one run at a
-time and `signoff/foysar.toml` on the other cores (seven here), so no more simulations run than there
-are cores. The clean-clone `make check` of commit 222b767 took 94 minutes, more than the 45 minutes
+Under `make check` the two configurations run side by side, `signoff/foysar.toml` with one bench per
+core and `signoff/quantizer.toml` with two runs at a time, so at most ten ngspice processes share the
+8 cores. The clean-clone `make check` of commit 222b767 took 94 minutes, more than the 45 minutes
 aimed at and within CI's 120 (the CI run of commit b397944 took 109). The staircases end after 52 to
 71 minutes, and the rows that signoff starts after them (sample_hold, the settling bench, latch_division
 and the planted fault) take the rest. Nothing was left out to shorten it.
