@@ -84,11 +84,13 @@ estimate; design review, DR23). The hold_droop bench also runs at RELTOL 1e-3 an
 0.03 to 0.05 LSB (0.0203 LSB at 1e-4 in a review run).
 
 The quantizer is drawn (doc/layout.md) and signed off alone by `signoff/quantizer.toml`: zero DRC
-errors and an LVS match, 58,884 µm² (sign-off run of commit 96f9659 on the dense-layout branch). In
-the same run the quantizer bench on the extracted netlist decided all 40 decisions right at typical,
-fast and fast_cold, but missed 10 and took 8 wrong at slow, because the drawn wiring still makes
-each decision step about 1.9 times the schematic's there. The converter benches therefore still
-simulate the quantizer's schematic with estimated wire loads.
+errors and an LVS match, 58,884 µm² (the clean-clone `make check` of commit 37679e2). In the same
+run the quantizer bench on the extracted netlist decided all 40 decisions right at typical, fast and
+fast_cold, but missed 10 and took 8 wrong at slow, because the drawn wiring still makes each
+decision step about 1.9 times the schematic's there. The converter benches therefore still simulate
+the quantizer's schematic with estimated wire loads: on the extracted quantizer the slow corner would
+miss conversions that meet the staircase and conversion_time rows on the schematic, and the
+specification fails a row once met when it is missed.
 
 Every open row is listed with its reason in `signoff/pending`, which also lists the parts not built
 yet (the real-number model and its planted fault), the review's open case and the integrator stalls

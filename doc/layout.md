@@ -110,7 +110,8 @@ come in as a SPICE include, so they stay schematic.
 | planted fault (centroid strap crossed to TOPN) | caught by LVS |
 
 The quantizer bench on the extracted netlist, 40 decisions a corner, in the sign-off run
-`signoff run signoff/quantizer.toml` of commit 96f9659:
+`signoff run signoff/quantizer.toml` of commit 96f9659. The clean-clone `make check` of commit
+37679e2 gave the same counts and VDD powers at every corner.
 
 | corner | wrong | missing | first decision | last decision, +1 mV at 0.5 V | VDD power |
 |---|---|---|---|---|---|
