@@ -165,7 +165,7 @@ def converter_deck(corner, levels, output, title, stop=None, extra_save=(), cloc
     ]
     lines += [f"cload_{name} {name} 0 20f" for name in OUTPUTS + ["done"]]
     if option == LOOSE:
-        lines += ["* codes match those at reltol=1e-4, at less than half the cpu time"]
+        lines += ["* reltol 1e-3: at typical one code in one to a few of 64 staircase levels moves by one against reltol 1e-4 (failure note on loose-tolerance codes)"]
     return "\n".join(lines + deck_tail(saves, stop, output, option))
 
 

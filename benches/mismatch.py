@@ -20,7 +20,10 @@ LATCHES = 10
 MULTIPLIER = {8: 8, 7: 4, 6: 2}
 RESOLUTION_LSB = 0.5
 FINE_RESOLUTION_LSB = 0.08
-FIRST_STEP_LSB = 0.5
+# a little under the resolution, since the probe applied differs from the one asked for by up to
+# 0.02 LSB: with a first step of 0.5, 8 of 20 samples at fast bracketed every latch in round 1 with
+# 0.503 to 0.513 LSB and took a third round to halve it
+FIRST_STEP_LSB = 0.45
 MAX_ROUNDS = 14
 SMALLEST_STEP_LSB = 0.002
 

@@ -1,4 +1,4 @@
-"""Staircase of 64 levels across +-0.95 V through the whole converter, in eight decks."""
+"""Staircase of 64 levels across +-0.95 V through the whole converter, in four decks."""
 
 import sys
 
@@ -10,7 +10,7 @@ from tools import fit, waveform  # noqa: E402
 
 LEVELS = 64
 SPAN = 0.95
-DECKS = 8
+DECKS = 4
 
 
 def convert(corner, levels, jobs):
@@ -64,8 +64,9 @@ def main():
     corner = run.Corner.from_environment()
     levels = [-SPAN + 2 * SPAN * index / (LEVELS - 1) for index in range(LEVELS)]
 
-    # deck k converts every n-th level; eight decks even when they run one at a time, so that a stall
-    # costs little
+    # deck k converts every n-th level after its discarded conversion; four decks, which run one at a
+    # time under make check, discard four conversions where eight discarded eight, and a deck that
+    # stalls keeps what it finished
     jobs = [(f"deck{deck}", list(range(deck, LEVELS, DECKS))) for deck in range(DECKS)]
     codes, times, powers, points, conversions = convert(corner, levels, jobs)
 

@@ -667,7 +667,8 @@ build_cell latch {
 } {XP XN EN RST P N D RDYB VDD VSS} {} {XP XN}
 
 # wider pitches in the ready cell, since the delay nodes R2 and RC each cost tens of picoseconds a
-# decision for every femtofarad of wiring
+# decision for every femtofarad of wiring; the others' pitches come back after it
+set saved_pitches [list $track_pitch $trunk_pitch]
 set track_pitch 0.9
 set trunk_pitch 1.2
 
@@ -700,8 +701,7 @@ build_cell ready {
     }}
 } {RDYB EN NEXT RST ENOUT READY IDLE VDD VSS} {}
 
-set track_pitch 0.75
-set trunk_pitch 1.0
+lassign $saved_pitches track_pitch trunk_pitch
 
 # preamplifier: input pair as a two-by-two common centroid between dummies, cross pair interleaved
 build_cell preamp {

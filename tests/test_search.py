@@ -173,6 +173,32 @@ def test_bracket_search_sign_of_decision():
     assert found.probes() == [0.5]
 
 
+def test_bracket_search_walks_two_first_steps_then_doubles():
+    # a threshold above every probe: 0, then 0.5 and 1.0, then doubling steps to 2.0 and 4.0
+    found = search.BracketSearch(1, 0.0, 0.5, 0.08)
+    asked = []
+    for _ in range(5):
+        (probe,) = found.probes()
+        asked.append(probe)
+        found.record([probe], [0])
+    assert asked == [0.0, 0.5, 1.0, 2.0, 4.0]
+    # and the same downwards
+    found = search.BracketSearch(1, 0.0, 0.5, 0.08)
+    asked = []
+    for _ in range(5):
+        (probe,) = found.probes()
+        asked.append(probe)
+        found.record([probe], [1])
+    assert asked == [0.0, -0.5, -1.0, -2.0, -4.0]
+
+
+def test_bracket_search_brackets_within_two_steps_in_three_rounds():
+    found, used = run_bracket([0.7, -0.8], resolution=0.5, center=0.0, rounds=3)
+    assert used == 3
+    for value, threshold in zip(found.thresholds(), [0.7, -0.8]):
+        assert abs(value - threshold) <= 0.25
+
+
 def test_bracket_search_counts_a_contradiction_and_reopens():
     found = search.BracketSearch(1, 0.0, 0.5, 0.08)
     found.record([0.0], [0])

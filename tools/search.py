@@ -129,8 +129,10 @@ class BracketSearch:
     """Thresholds of several monotone 0/1 decisions, searched together with one probe each a round.
 
     A decision of 1 means the probe lay above that threshold. Until a threshold is bracketed its
-    probe walks away from the first one in doubling steps, then the bracket is halved. The probe
-    actually applied may differ from the one asked for, and is what the bracket takes.
+    probe walks away from the first one, two steps of first_step and then doubling steps, since the
+    thresholds searched together mostly lie within two steps of the first probe; then the bracket is
+    halved. The probe actually applied may differ from the one asked for, and is what the bracket
+    takes.
     """
 
     def __init__(self, count, center, first_step, resolution):
@@ -144,6 +146,7 @@ class BracketSearch:
         self.low = [None] * count
         self.high = [None] * count
         self.steps = [self.first_step] * count
+        self.walked = [0] * count
         self.contradictions = 0
 
     def probes(self):
@@ -184,7 +187,9 @@ class BracketSearch:
             else:
                 self.low[index] = value if low is None else max(low, value)
             if searched and (self.low[index] is None or self.high[index] is None):
-                self.steps[index] *= 2
+                self.walked[index] += 1
+                if self.walked[index] > 1:
+                    self.steps[index] *= 2
 
     def widths(self):
         return [None if low is None or high is None else high - low for low, high in zip(self.low, self.high)]
