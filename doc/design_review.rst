@@ -183,7 +183,13 @@ Cases DR16 to DR24 came from a reading of the first cut, its netlists, benches a
        staircase deck finished. The CI run of commit b397944 took 109 minutes. The quantizer's
        configuration now runs two at a time under ``make check``, and the clean-clone ``make check``
        of commit 222b767, with the latch change and the settling bench at RELTOL 1e-4, took 94
-       minutes with 39 deck runs stalled. The stalls' cause is not found, and 45 minutes is not met.
+       minutes with 39 deck runs stalled. The CI run of commit b88b6b7 passed 120 minutes. With
+       the mismatch search's first step at 0.45 LSB and the staircase in four decks, the
+       clean-clone ``make check`` of commit 8aa4c03 took 95 minutes with 37 deck runs stalled. A
+       whole typical staircase at RELTOL 1e-3 differs from RELTOL 1e-4 by one code at 3 of 64
+       levels, so the rule for a looser tolerance is not met (failure note on loose-tolerance
+       codes, pending loose_tolerance). The stalls' cause is not found, and 45 minutes is not met:
+       one staircase alone takes 49 to 74 CPU-minutes with its decks one at a time.
      - CI wall time in the README
    * - DR22
      - The typical staircase has 524.2 codes a volt, about 1.95 V peak to peak, so a nominal

@@ -173,23 +173,21 @@ def test_bracket_search_sign_of_decision():
     assert found.probes() == [0.5]
 
 
+def walk(decision, rounds=5):
+    found = search.BracketSearch(1, 0.0, 0.5, 0.08)
+    asked = []
+    for _ in range(rounds):
+        (probe,) = found.probes()
+        asked.append(probe)
+        found.record([probe], [decision])
+    return asked
+
+
 def test_bracket_search_walks_two_first_steps_then_doubles():
     # a threshold above every probe: 0, then 0.5 and 1.0, then doubling steps to 2.0 and 4.0
-    found = search.BracketSearch(1, 0.0, 0.5, 0.08)
-    asked = []
-    for _ in range(5):
-        (probe,) = found.probes()
-        asked.append(probe)
-        found.record([probe], [0])
-    assert asked == [0.0, 0.5, 1.0, 2.0, 4.0]
-    # and the same downwards
-    found = search.BracketSearch(1, 0.0, 0.5, 0.08)
-    asked = []
-    for _ in range(5):
-        (probe,) = found.probes()
-        asked.append(probe)
-        found.record([probe], [1])
-    assert asked == [0.0, -0.5, -1.0, -2.0, -4.0]
+    assert walk(0) == [0.0, 0.5, 1.0, 2.0, 4.0]
+    # and below every probe
+    assert walk(1) == [0.0, -0.5, -1.0, -2.0, -4.0]
 
 
 def test_bracket_search_brackets_within_two_steps_in_three_rounds():

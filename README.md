@@ -32,31 +32,32 @@ kicked below VSS, so they leak little into the plate that falls at the first ste
 ## Results
 
 No figure below comes from an extracted layout or from the model. Each names its run. `CI` is a
-`make check` of commit 222b767 in a clean clone with an empty HOME on this 8-core machine, which
-ended `SIGNOFF OPEN` for both configurations in 94 minutes (5,612 s). `sim` is a `signoff sim` run of the
+`make check` of commit 8aa4c03 in a clean clone with an empty HOME on this 8-core machine, which
+ended `SIGNOFF OPEN` for both configurations in 95 minutes (5,711 s). `sim` is a `signoff sim` run of the
 committed bench. Both simulate the schematic (leaf cells as xschem netlists with estimated wire
 loads). The table of the last `signoff run` is `build/signoff/foysar/spec/table.md`.
 
 | row | limit | figure | where | run | status |
 |---|---|---|---|---|---|
 | staircase_typical | 2 LSB | 0.508 LSB | typical | CI | met |
-| staircase | 4 LSB | 0.508 (typical), 0.543 (slow), 0.602 (fast), 0.790 LSB (fast_cold) | every corner | CI | met |
+| staircase | 4 LSB | 0.508 (typical), 0.577 (slow), 0.527 (fast), 0.807 LSB (fast_cold) | every corner | CI | met |
 | conversion_time | 60 ns | 49.6 ns at -40 C, 50.4 ns at 125 C | slow | CI | met |
 | conversion_time_stretch | 40 ns | 50.4 ns | slow | CI | missed (stretch, gates nothing) |
-| threshold_spread | 2 LSB | 0.45 to 0.63 (typical), 0.49 to 0.90 (slow), 0.50 to 0.99 LSB (fast), bounds from 0.5 LSB brackets | typical, slow, fast, 20 samples each | CI | met |
+| threshold_spread | 2 LSB | 0.45 to 0.91 LSB at each of typical, slow and fast, bounds from brackets of at most 0.5 LSB | typical, slow, fast, 20 samples each | CI | met |
 | sfdr | 66 dB | 72.4 dB (fast, -40 C) to 83.5 dB (slow, -40 C) | typical, slow, fast at -40 and 125 C | CI | met |
 | sndr | 58 dB | none | | the model is not built | open |
-| power | 250 µW | 180.0 µW | typical | CI | met |
+| power | 250 µW | 177.5 µW | typical | CI | met |
 | model_agreement | 1 LSB | none | | the model is not built | open |
 
 The typical staircase has 523.7 codes a volt, a full scale of 1.955 V peak to peak, and its slowest
 conversion takes 33.4 ns. The full scale is 1.958, 1.952 and 1.952 V at slow, fast and fast_cold.
 The thresholds of the mismatch bench come from decisions (design review, DR16). CI brackets each
-one to 0.5 LSB and bounds the spread from the brackets' outer ends, so the figure can only read
-high. At 0.08 LSB the same search agreed with direct decisions at the found threshold ±0.05 LSB for
-every latch at typical (samples 1 and 2, before the switch and equaliser changes) and at fast
+one to 0.5 LSB or less, starting with steps of 0.45 LSB, and bounds the spread from the brackets'
+outer ends, so the figure can only read high. At 0.08 LSB the same search agreed with direct
+decisions at the found threshold ±0.05 LSB for every latch at typical (samples 1 and 2, before the
+switch and equaliser changes and before the search's first step became 0.45 LSB) and at fast
 (sample 1). The mean of the ten thresholds, the untrimmed offset, has an rms over the 20 samples of
-1.28 LSB at typical, 0.85 at slow and 2.72 at fast (CI).
+1.28 LSB at typical, 0.86 at slow and 2.72 at fast (CI).
 
 The project's own rows hold the plan's block budgets and the cases of the design review. All
 figures are from CI.
@@ -84,7 +85,7 @@ estimate; design review, DR23). The hold_droop bench also runs at RELTOL 1e-3 an
 0.03 to 0.05 LSB (0.0203 LSB at 1e-4 in a review run).
 
 The quantizer is drawn (doc/layout.md) and signed off alone by `signoff/quantizer.toml`: zero DRC
-errors and an LVS match, 58,884 µm² (the clean-clone `make check` of commit 37679e2). In the same
+errors and an LVS match, 58,884 µm² (the clean-clone `make check` of commit 8aa4c03). In the same
 run the quantizer bench on the extracted netlist decided all 40 decisions right at typical, fast and
 fast_cold, but missed 10 and took 8 wrong at slow, because the drawn wiring still makes each
 decision step about 1.9 times the schematic's there. The converter benches therefore still simulate
@@ -152,34 +153,48 @@ benches run their decks on every core when run alone and one at a time under `ma
 
 ## Simulation cost
 
-A conversion of the whole converter takes about 1,000 to 1,300 time points at RELTOL 1e-3 (CI, 971
-at typical, 1,017 at slow, 994 at fast and 1,308 at fast_cold, stalled runs included). A time point
-costs about 25 ms when a deck runs alone and more than twice that with every core busy. The figures
-below are from CI.
+A conversion of the whole converter takes about 1,000 to 1,500 time points at RELTOL 1e-3 (CI, 976
+at typical, 1,024 at slow, 1,000 at fast and 1,484 at fast_cold, stalled runs included). A time
+point costs about 45 ms, alone or with every core busy, 88% of it in the device equations (about
+700 PSP 103 transistors at 4.7 Newton iterations a point; sim, a deck of three periods at typical).
+The figures below are from CI unless marked sim.
 
 | bench | runs in `make check` | CPU-minutes of one run |
 |---|---|---|
-| staircase (eight decks, one at a time) | 5 | 46 to 66 |
-| mismatch (one converter conversion, then 2 to 5 harness rounds) | 60 | 2.3 to 6.8 |
-| conversion (one first decision a round, then 3 conversions) | 2 | 6.4 and 8.9 |
-| latch_division | 1 | 12.8 |
-| settling (four conversions at RELTOL 1e-4) | 4 | 5 to 7 minutes of wall time |
-| sample_hold (RELTOL 1e-5, full amplitude) | 6 | about 8 minutes of wall time |
-| quantizer, boost_hold and the other block benches | 4 each, or 1 to 3 | under 5 minutes of wall time each |
+| staircase (four decks, one at a time) | 5 | 48.7 (fast) to 73.8 (fast_cold) |
+| mismatch (one converter conversion, then 2 or 3 harness rounds) | 60 | 2.5 to 6.2, 213 in all |
+| conversion (one first decision a round, then 3 conversions) | 2 | 7.4 and 10.0 |
+| latch_division | 1 | 14.8 |
+| settling (four conversions at RELTOL 1e-4) | 4 | 6.5 to 7.2 minutes of analysis |
+| sample_hold (RELTOL 1e-5, full amplitude) | 6 | about 6 (sim, typical) |
+| quantizer, boost_hold and the other block benches | 4 each, or 1 to 3 | under 6 each |
 
 Under `make check` the two configurations run side by side, `signoff/foysar.toml` with one bench per
 core and `signoff/quantizer.toml` with two runs at a time, so at most ten ngspice processes share the
-8 cores. The clean-clone `make check` of commit 222b767 took 94 minutes, more than the 45 minutes
-aimed at and within CI's 120 (the CI run of commit b397944 took 109). The staircases end after 52 to
-71 minutes, and the rows that signoff starts after them (sample_hold, the settling bench, latch_division
-and the planted fault) take the rest. Nothing was left out to shorten it.
+8 cores. The clean-clone `make check` of commit 8aa4c03 took 95 minutes, against 94 for commit
+222b767 before it, within CI's 120 and far from the 45 minutes aimed at. The mismatch bench took 213
+CPU-minutes in place of about 240, since its search now starts with steps of 0.45 LSB and takes two
+such steps before doubling (45 rounds at fast where 59 were taken), and the staircase discards four
+conversions in place of eight. The stalls ate most of it: 37 stalled deck runs, 7 of them in the slow
+staircase and 5 in fast_cold's, which took 73.8 CPU-minutes against 50.5 at typical. Signoff starts
+the rows of the locked limits first, so sample_hold, latch_division, the settling bench and the
+block benches start after the sixtieth mismatch sample, and the planted fault runs alone at the end.
+Nothing was left out to shorten it.
 
-Converter decks stall now and then with 'Timestep too small ... trouble with node "vref"' (39 runs
-of a deck in that `make check`, 43 in the one before). Two causes were tried and ruled out: a
-separate reference branch for the sampling switches' hold circuit (design review, withdrawn change)
-and the latch's regenerative nodes floating before its enable, whose fix removed false decisions at
-RELTOL 1e-3 but not the stalls (failure notes on the stall at VREF and on latch nodes floating before
-the enable). A stalled staircase deck keeps the conversions it finished and converts only the rest
+45 minutes cannot be reached this way. About 700 CPU-minutes on 8 cores take at least 88 minutes,
+and one staircase, whose decks run one at a time under `make check`, takes 49 to 74 CPU-minutes
+alone. Looser tolerances do not help: at RELTOL 1e-3 a whole typical staircase already differs from
+RELTOL 1e-4 by one code at 3 of 64 levels (failure note on loose-tolerance codes, pending
+loose_tolerance), and trtol 14 gave codes up to 84 away.
+
+Converter decks stall now and then with 'Timestep too small ... trouble with node "vref"' (37 runs
+of a deck in that `make check`, 39 and 43 in the two before). Three causes were tried and ruled out:
+a separate reference branch for the sampling switches' hold circuit (design review, withdrawn
+change), the latch's regenerative nodes floating before its enable, whose fix removed false
+decisions at RELTOL 1e-3 but not the stalls, and a node without capacitance, since 10 aF from every
+node to ground (cshunt) made four repeatable stalls run through but stalled two of eight decks of a
+typical staircase (failure notes on the stall at VREF and on latch nodes floating before the
+enable). A stalled staircase deck keeps the conversions it finished and converts only the rest
 in a new deck. Any other deck that stalls is run again with wider pivoting, then at RELTOL 1e-4, and
 a deck that starts at RELTOL 1e-4 is run again with wider pivoting. Each staircase, conversion,
 mismatch and settling run prints its count as stalled_decks.

@@ -75,15 +75,18 @@ the time steps.
 
 A stalled run cuts its step to 1.25e-21 s and still does not go on, which at first pointed at a node
 with next to no capacitance, since at such a step C/dt holds every other node. ngspice's cshunt
-option, a capacitor from every node to ground, was tried on the repeatable cases. Four decks of the
-mismatch bench at fast that stalled every time they were run (round 0 of samples 12, 15 and 19, round
-2 of sample 20) ran through with 10 aF, and three of the four still stalled with 1 aF; gmin 1e-10,
-pivtol 1e-11 and no gmin stepping stalled at the same time as before. Whole staircases at typical, the
-test that counts: without cshunt none of eight decks stalled, with 1 aF none, and with 10 aF two of
-eight (at 656 and 778 ns). Over the 20 mismatch samples at fast with 1 aF, 3 of 72 decks stalled. So
-cshunt only moves the time steps as the other changes did, and it was not kept. trtol 14, which takes
-about a fifth fewer time points, stalled one deck of eight at typical and gave codes 2 to 84 away
-from those at RELTOL 1e-4 at seven levels, so it is not usable either.
+option, a capacitor from every node to ground, was tried on the repeatable cases: four decks of the
+mismatch bench at fast that stalled at the same time each time they were run, round 0 of sample 15
+without cshunt, and round 0 of samples 12 and 19 and round 2 of sample 20 with 1 aF. All four ran
+through with 10 aF. On sample 15, gmin 1e-10, pivtol 1e-11 and no gmin stepping stalled at the same
+time as before. Whole staircases at typical are the test that counts. Without cshunt none of eight
+decks stalled, with 1 aF none, and with 10 aF two of eight (at 656 and 778 ns), while the run at
+RELTOL 1e-4 with 10 aF stalled in none. Over the 20 mismatch samples at fast, 3 of 72 decks stalled
+with 1 aF, and 5 deck runs of 65 without it (the search with its 0.45 LSB first step). So cshunt only
+moves the time steps, as the other changes did, and it was not kept. trtol 14, which takes about a
+fifth fewer time points, stalled one deck of eight at typical and gave codes 2 to 84 away from those
+at RELTOL 1e-4 at seven levels, so it is not usable either. The staircase in four decks at typical
+stalled in two of them.
 
 The case stands in the pending list as integrator_stall.
 
