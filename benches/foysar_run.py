@@ -165,7 +165,7 @@ def converter_deck(corner, levels, output, title, stop=None, extra_save=(), cloc
     ]
     lines += [f"cload_{name} {name} 0 20f" for name in OUTPUTS + ["done"]]
     if option == LOOSE:
-        lines += ["* reltol 1e-3: at typical one code in one to a few of 64 staircase levels moves by one against reltol 1e-4 (failure note on loose-tolerance codes)"]
+        lines += ["* reltol 1e-3: a whole typical staircase differed from reltol 1e-4 by one code at 3 of 64 levels (failure note on loose-tolerance codes)"]
     return "\n".join(lines + deck_tail(saves, stop, output, option))
 
 

@@ -64,9 +64,9 @@ def main():
     corner = run.Corner.from_environment()
     levels = [-SPAN + 2 * SPAN * index / (LEVELS - 1) for index in range(LEVELS)]
 
-    # deck k converts every n-th level after its discarded conversion; four decks, which run one at a
-    # time under make check, discard four conversions where eight discarded eight, and a deck that
-    # stalls keeps what it finished
+    # deck k converts every n-th level after its discarded conversion; the decks run one at a time
+    # under make check, and four discard four conversions where eight decks discarded eight; a deck
+    # that stalls keeps what it finished
     jobs = [(f"deck{deck}", list(range(deck, LEVELS, DECKS))) for deck in range(DECKS)]
     codes, times, powers, points, conversions = convert(corner, levels, jobs)
 

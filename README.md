@@ -172,7 +172,8 @@ The figures below are from CI unless marked sim.
 Under `make check` the two configurations run side by side, `signoff/foysar.toml` with one bench per
 core and `signoff/quantizer.toml` with two runs at a time, so at most ten ngspice processes share the
 8 cores. The clean-clone `make check` of commit 8aa4c03 took 95 minutes, against 94 for commit
-222b767 before it, within CI's 120 and far from the 45 minutes aimed at. The mismatch bench took 213
+222b767 before it, within CI's 120 and far from the 45 minutes aimed at; CI's own run of commit
+b88b6b7 did not finish within its 120 minutes. The mismatch bench took 213
 CPU-minutes in place of about 240, since its search now starts with steps of 0.45 LSB and takes two
 such steps before doubling (45 rounds at fast where 59 were taken), and the staircase discards four
 conversions in place of eight. The stalls ate most of it: 37 stalled deck runs, 7 of them in the slow

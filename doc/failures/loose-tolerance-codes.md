@@ -11,16 +11,16 @@ Whole typical staircases (eight decks of nine conversions, schematic) run here:
 |---|---|
 | RELTOL 1e-3, 10 aF from every node to ground (cshunt), the RELTOL 1e-4 run's twin | 3 of 64 levels (10, 58 and 63), each by one code |
 | RELTOL 1e-3, 1 aF (cshunt) | 14 of 64 levels, each by one code |
-| RELTOL 1e-3, trtol 14, 10 aF | 7 of 64 levels, by 2 to 84 codes |
+| RELTOL 1e-3, trtol 14, 10 aF | 17 of 64 levels, 10 by one code and 7 by 2 to 84 codes |
 
 The RELTOL 1e-4 run had 10 aF on every node too. Its error_lsb was 0.5346 against 0.5995 and 0.5018 for
 the two RELTOL 1e-3 runs. Its gain was 524.20 codes a volt, against 524.32 and 523.75. It took 111.7
 CPU-minutes against 56.8 and 47.3, with 2,596 time points a conversion against 990 and 971. Most of
 the difference is in the sampled value. In a deck of the power-up and two conversions at typical, the
 plate difference 2 ns after the sampling edge was 0.15 to 0.19 LSB lower at RELTOL 1e-3 than at 1e-4.
-At latch 10's enable the difference was 0.09 to 0.13 LSB. That is about a quarter of the voltage that
-RELTOL 1e-3 allows on a 0.5 V node (0.5 mV). RELTOL 2e-4 with trtol 14 came within 0.07 LSB and 0.014 LSB,
-at 1.3 times the cost of RELTOL 1e-3.
+At latch 10's enable the difference was 0.09 to 0.13 LSB. RELTOL 1e-3 of a 0.5 V node is 0.5 mV,
+0.26 LSB, the same order. RELTOL 2e-4 with trtol 14 came within 0.07 LSB and 0.014 LSB, at 1.3 times
+the cost of RELTOL 1e-3.
 
 So at RELTOL 1e-3 a code near a transition moves by one between runs that differ only in their time
 steps. The rule is not met: a whole staircase at RELTOL 1e-3 does not give the same codes as at
