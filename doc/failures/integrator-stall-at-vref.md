@@ -86,7 +86,9 @@ with 1 aF, and 5 deck runs of 65 without it (the search with its 0.45 LSB first 
 moves the time steps, as the other changes did, and it was not kept. trtol 14, which takes about a
 fifth fewer time points, stalled one deck of eight at typical and gave codes 2 to 84 away from those
 at RELTOL 1e-4 at seven levels, so it is not usable either. The staircase in four decks at typical
-stalled in two of them.
+stalled in two of them. The stalls repeat: the slow staircase in four decks, run alone after the
+clean-clone run of commit 8aa4c03, stalled 7 times with error_lsb 0.577, as in that run, and with
+abstol 1e-11 (which had let sample 15's deck run through) it stalled 9 times before it was stopped.
 
 The case stands in the pending list as integrator_stall.
 
