@@ -145,13 +145,13 @@ class BracketSearch:
             raise SearchError("first_step and resolution must be positive")
         self.low = [None] * count
         self.high = [None] * count
-        self.steps = [self.first_step] * count
         self.walked = [0] * count
         self.contradictions = 0
 
     def probes(self):
         asked = []
-        for low, high, step in zip(self.low, self.high, self.steps):
+        for low, high, walked in zip(self.low, self.high, self.walked):
+            step = self.first_step * 2 ** max(0, walked - 1)
             if low is not None and high is not None:
                 asked.append(0.5 * (low + high))
             elif low is not None:
@@ -188,8 +188,6 @@ class BracketSearch:
                 self.low[index] = value if low is None else max(low, value)
             if searched and (self.low[index] is None or self.high[index] is None):
                 self.walked[index] += 1
-                if self.walked[index] > 1:
-                    self.steps[index] *= 2
 
     def widths(self):
         return [None if low is None or high is None else high - low for low, high in zip(self.low, self.high)]
