@@ -15,12 +15,7 @@ all: netlists
 setup:
 	bash tools/setup.sh
 
-netlists: $(NETLISTS) build/netlist/quantizer.spice
-
-# the drawn quantizer's schematic: its subckt without the estimated wire loads, and its leaf cells
-build/netlist/quantizer.spice: spice/quantizer.spice build/netlist/preamp.spice build/netlist/latch.spice build/netlist/ready.spice
-	sed -e '/^x[a-z0-9]*_w /d' -e '/^\.include spice\/wires/d' spice/quantizer.spice >$@
-	cat build/netlist/preamp.spice build/netlist/latch.spice build/netlist/ready.spice >>$@
+netlists: $(NETLISTS)
 
 layout: build/layout/quantizer.gds
 

@@ -306,8 +306,8 @@ def supply_power(waves, corner, first_period, last_period):
 
 
 def settle_errors(waves, periods, vdd):
-    """Differential top-plate settling error in LSB at each enable of latches 2 to 10, and the
-    number of tails that were not exponential.
+    """Differential top-plate settling error in LSB at each enable of latches 2 to 10, as (latch,
+    error) pairs, and the number of tails that were not exponential.
 
     The preamplifier kicks the plates once it integrates, so the settled level is extrapolated
     from the tail before the enable, while the preamplifier is still in reset.
@@ -322,6 +322,6 @@ def settle_errors(waves, periods, vdd):
             if not len(fired):
                 break
             error, exponential = settling.tail_error(time, difference, float(fired[0]), SETTLE_SPACING)
-            errors.append(error)
+            errors.append((latch, error))
             irregular += not exponential
     return errors, irregular

@@ -17,7 +17,7 @@ INJECTED = 0.010
 COMMON_MODE = 0.02
 LATCH = 10
 BRACKET_LSB = 1.5
-# a shift below 0.1 LSB already bounds the division at 51, four times the row's 13
+# a shift below 0.1 LSB already bounds the division at 51, over twice the row's 19
 RESOLUTION_LSB = 0.1
 
 

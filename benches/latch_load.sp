@@ -22,9 +22,10 @@ vxn xn_src 0 pwl(0 0 21.2n 0 22.2n 0.6 24n 0.6 25n 0 28n 0 30n 0.4 32n 0.4 34n 0
 rxp xp_src xp 100
 rxn xn_src xn 100
 
-xl xp xn en rst p n d rdyb vdd 0 latch
+xl xp xn en p n d rdy rdyb idle vdd 0 latch
 xl_w p n d rdyb 0 latch_wires
-xr rdyb en enout rst enout ready idle vdd 0 ready
+xrd rdy rc 0 rppd w=0.5e-6 l=25e-6 m=1 b=0
+xr rc rst rdyb enout enout idle vdd 0 ready
 xr_w enout idle 0 ready_wires
 xdp p bp vref 0 driver
 xdn n bn vref 0 driver

@@ -8,6 +8,8 @@ from foysar_run import BenchError
 sys.path.insert(0, str(run.ROOT))
 from tools import settling, waveform  # noqa: E402
 
+LATE_LATCH = 7
+
 
 def main():
     corner = run.Corner.from_environment()
@@ -23,7 +25,11 @@ def main():
         shown = f"{decided * 1e9:.3f} ns" if decided is not None else "not finished"
         print(f"input {level:+.3f} V: code {code}, {shown}")
     errors, irregular = run.settle_errors(waves, periods, corner.vdd)
-    print(f"settle_error_lsb = {abs(settling.worst(errors)):.4f}")
+    print(f"settle_error_lsb = {abs(settling.worst([error for _, error in errors])):.4f}")
+
+    # latches 7 to 10 hold most of the thresholds, and a residue there shifts all of them
+    late = [error for latch, error in errors if latch >= LATE_LATCH]
+    print(f"settle_error_late_lsb = {abs(settling.worst(late)):.4f}")
     print(f"settle_tails_not_exponential = {irregular}")
     print(f"time_points = {run.run_statistics(log)[0]}")
     print(f"stalled_decks = {len(run.STALLED)}")

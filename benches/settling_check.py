@@ -48,7 +48,7 @@ def main():
     built, slow = (waveform.read(path.with_name("waves.txt")) for path, _ in decks)
 
     periods = range(1, len(run.SETTLING_LEVELS))
-    estimates, _ = run.settle_errors(built, periods, corner.vdd)
+    estimates = [error for _, error in run.settle_errors(built, periods, corner.vdd)[0]]
     direct = []
     for period in periods:
         start, stop = run.sample_time(period), run.rise_time(period + 1)

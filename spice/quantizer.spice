@@ -2,10 +2,13 @@
 * Pk, k<10 | latch k, inverter on node B, which XN pulls down: high when TOPP was above TOPN
 * Nk, k<10 | latch k, inverter on node A, which XP pulls down: high when TOPN was above TOPP
 * D(10-k)  | latch k, second inverter on node B, same sense as Pk
-* DONE     | ready cell 10, inverter on the ready of latch 10, which is taken from D0
+* DONE     | ready cell 10, the enable it would give an eleventh latch
 *
 * Pk drives the P-array driver of bit k and Nk the N-array driver. The input pair inverts:
 * XP, the drain under TOPP, rises slower when TOPP is higher. RST is the track phase.
+*
+* Each latch's ready starts its own RC delay through RDk. The resistor sets the delay of each bit,
+* because the DAC step to settle halves from bit to bit while the capacitor in the ready cell stays.
 .subckt quantizer TOPP TOPN RST START
 + P1 N1 P2 N2 P3 N3 P4 N4 P5 N5 P6 N6 P7 N7 P8 N8 P9 N9
 + D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE VDD VSS
@@ -13,55 +16,67 @@
 xpre TOPP TOPN START IDLE XP XN VDD VSS preamp
 xpre_w TOPP TOPN START IDLE XP XN VSS preamp_wires
 
-xl1 XP XN START RST P1 N1 D9 RDYB1 VDD VSS latch
+xl1 XP XN START P1 N1 D9 RDY1 RDYB1 IDLE VDD VSS latch
 xl1_w P1 N1 D9 RDYB1 VSS latch_wires
-xr1 RDYB1 START EN2 RST EN2 READY1 IDLE VDD VSS ready
+xrd1 RDY1 RC1 VSS rppd w=0.5e-6 l=55e-6 m=1 b=0
+xr1 RC1 RST RDYB1 EN2 EN2 IDLE VDD VSS ready
 xr1_w EN2 IDLE VSS ready_wires
 
-xl2 XP XN EN2 RST P2 N2 D8 RDYB2 VDD VSS latch
+xl2 XP XN EN2 P2 N2 D8 RDY2 RDYB2 IDLE VDD VSS latch
 xl2_w P2 N2 D8 RDYB2 VSS latch_wires
-xr2 RDYB2 EN2 EN3 RST EN3 READY2 IDLE VDD VSS ready
+xrd2 RDY2 RC2 VSS rppd w=0.5e-6 l=35e-6 m=1 b=0
+xr2 RC2 RST RDYB2 EN3 EN3 IDLE VDD VSS ready
 xr2_w EN3 IDLE VSS ready_wires
 
-xl3 XP XN EN3 RST P3 N3 D7 RDYB3 VDD VSS latch
+xl3 XP XN EN3 P3 N3 D7 RDY3 RDYB3 IDLE VDD VSS latch
 xl3_w P3 N3 D7 RDYB3 VSS latch_wires
-xr3 RDYB3 EN3 EN4 RST EN4 READY3 IDLE VDD VSS ready
+xrd3 RDY3 RC3 VSS rppd w=0.5e-6 l=35e-6 m=1 b=0
+xr3 RC3 RST RDYB3 EN4 EN4 IDLE VDD VSS ready
 xr3_w EN4 IDLE VSS ready_wires
 
-xl4 XP XN EN4 RST P4 N4 D6 RDYB4 VDD VSS latch
+xl4 XP XN EN4 P4 N4 D6 RDY4 RDYB4 IDLE VDD VSS latch
 xl4_w P4 N4 D6 RDYB4 VSS latch_wires
-xr4 RDYB4 EN4 EN5 RST EN5 READY4 IDLE VDD VSS ready
+xrd4 RDY4 RC4 VSS rppd w=0.5e-6 l=35e-6 m=1 b=0
+xr4 RC4 RST RDYB4 EN5 EN5 IDLE VDD VSS ready
 xr4_w EN5 IDLE VSS ready_wires
 
-xl5 XP XN EN5 RST P5 N5 D5 RDYB5 VDD VSS latch
+xl5 XP XN EN5 P5 N5 D5 RDY5 RDYB5 IDLE VDD VSS latch
 xl5_w P5 N5 D5 RDYB5 VSS latch_wires
-xr5 RDYB5 EN5 EN6 RST EN6 READY5 IDLE VDD VSS ready
+xrd5 RDY5 RC5 VSS rppd w=0.5e-6 l=30e-6 m=1 b=0
+xr5 RC5 RST RDYB5 EN6 EN6 IDLE VDD VSS ready
 xr5_w EN6 IDLE VSS ready_wires
 
-xl6 XP XN EN6 RST P6 N6 D4 RDYB6 VDD VSS latch
+xl6 XP XN EN6 P6 N6 D4 RDY6 RDYB6 IDLE VDD VSS latch
 xl6_w P6 N6 D4 RDYB6 VSS latch_wires
-xr6 RDYB6 EN6 EN7 RST EN7 READY6 IDLE VDD VSS ready
+xrd6 RDY6 RC6 VSS rppd w=0.5e-6 l=30e-6 m=1 b=0
+xr6 RC6 RST RDYB6 EN7 EN7 IDLE VDD VSS ready
 xr6_w EN7 IDLE VSS ready_wires
 
-xl7 XP XN EN7 RST P7 N7 D3 RDYB7 VDD VSS latch
+xl7 XP XN EN7 P7 N7 D3 RDY7 RDYB7 IDLE VDD VSS latch
 xl7_w P7 N7 D3 RDYB7 VSS latch_wires
-xr7 RDYB7 EN7 EN8 RST EN8 READY7 IDLE VDD VSS ready
+xrd7 RDY7 RC7 VSS rppd w=0.5e-6 l=30e-6 m=1 b=0
+xr7 RC7 RST RDYB7 EN8 EN8 IDLE VDD VSS ready
 xr7_w EN8 IDLE VSS ready_wires
 
-xl8 XP XN EN8 RST P8 N8 D2 RDYB8 VDD VSS latch
+xl8 XP XN EN8 P8 N8 D2 RDY8 RDYB8 IDLE VDD VSS latch
 xl8_w P8 N8 D2 RDYB8 VSS latch_wires
-xr8 RDYB8 EN8 EN9 RST EN9 READY8 IDLE VDD VSS ready
+xrd8 RDY8 RC8 VSS rppd w=0.5e-6 l=30e-6 m=1 b=0
+xr8 RC8 RST RDYB8 EN9 EN9 IDLE VDD VSS ready
 xr8_w EN9 IDLE VSS ready_wires
 
-xl9 XP XN EN9 RST P9 N9 D1 RDYB9 VDD VSS latch
+xl9 XP XN EN9 P9 N9 D1 RDY9 RDYB9 IDLE VDD VSS latch
 xl9_w P9 N9 D1 RDYB9 VSS latch_wires
-xr9 RDYB9 EN9 EN10 RST EN10 READY9 IDLE VDD VSS ready
+xrd9 RDY9 RC9 VSS rppd w=0.5e-6 l=30e-6 m=1 b=0
+xr9 RC9 RST RDYB9 EN10 EN10 IDLE VDD VSS ready
 xr9_w EN10 IDLE VSS ready_wires
 
-xl10 XP XN EN10 RST P10 N10 D0 RDYB10 VDD VSS latch
+* latch 10 drives no bit, so its delay only lets D0 settle before DONE, and its pull-up keeps the
+* preamplifier in reset until the next track phase
+xl10 XP XN EN10 P10 N10 D0 RDY10 RDYB10 IDLE VDD VSS latch
 xl10_w P10 N10 D0 RDYB10 VSS latch_wires
-xr10 RDYB10 EN10 VSS RST EN11 DONE IDLE VDD VSS ready
-xr10_w EN11 IDLE VSS ready_wires
+xrd10 RDY10 RC10 VSS rppd w=0.5e-6 l=4e-6 m=1 b=0
+xr10 RC10 RST RDYB10 VSS DONE IDLE VDD VSS ready
+xr10_w DONE IDLE VSS ready_wires
 
 .ends
 
