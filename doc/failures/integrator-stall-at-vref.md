@@ -90,6 +90,12 @@ stalled in two of them. The stalls repeat: the slow staircase in four decks, run
 clean-clone run of commit 8aa4c03, stalled 7 times with error_lsb 0.577, as in that run, and with
 abstol 1e-11 (which had let sample 15's deck run through) it stalled 9 times before it was stopped.
 
+A `stop when time > t` in a deck makes ngspice put a breakpoint at t, which restarts the step control
+there as any source corner does. With `stop when time > 50.3n when v(done) > 0.6` added, the mismatch
+bench's guess deck of typical sample 2 stalled at 55.0 ns every time, and the same deck without the line
+ran through. The mismatch bench stops at DONE on a condition that reads the time from a PWL source
+(v(timer), 0 V at 0 s to 1 V at 1 s), which leaves the time steps as they were.
+
 The case stands in the pending list as integrator_stall.
 
 Runs: staircase bench at fast and typical, the stalled decks with the option variants, with the separate
