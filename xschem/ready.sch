@@ -52,22 +52,22 @@ C {lab_pin.sym} 1660 0 0 0 {name=p18 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1700 30 0 2 {name=p19 sig_type=std_logic lab=ENOUT}
 C {lab_pin.sym} 1700 0 0 2 {name=p20 sig_type=std_logic lab=VDD}
 T {pull-up of the enable} 1740 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MU1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MU1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=2.04p ps=12.68u pd=12.68u}
-C {lab_pin.sym} 2120 -30 0 2 {name=p21 sig_type=std_logic lab=U}
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lab_pin.sym} 2120 -30 0 2 {name=p21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2080 0 0 0 {name=p22 sig_type=std_logic lab=RDYB}
-C {lab_pin.sym} 2120 30 0 2 {name=p23 sig_type=std_logic lab=IDLE}
+C {lab_pin.sym} 2120 30 0 2 {name=p23 sig_type=std_logic lab=U}
 C {lab_pin.sym} 2120 0 0 2 {name=p24 sig_type=std_logic lab=VDD}
 T {pulls idle high from this decision until the next enable} 2160 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MU2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MU2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=2.04p ps=12.68u pd=12.68u}
-C {lab_pin.sym} 20 230 0 2 {name=p25 sig_type=std_logic lab=VDD}
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lab_pin.sym} 20 230 0 2 {name=p25 sig_type=std_logic lab=U}
 C {lab_pin.sym} -20 260 0 0 {name=p26 sig_type=std_logic lab=NEXT}
-C {lab_pin.sym} 20 290 0 2 {name=p27 sig_type=std_logic lab=U}
+C {lab_pin.sym} 20 290 0 2 {name=p27 sig_type=std_logic lab=IDLE}
 C {lab_pin.sym} 20 260 0 2 {name=p28 sig_type=std_logic lab=VDD}
-T {pull-up stack} 60 300 0 0 0.2 0.2 {}
+T {next enable on the idle side, so a finished cell adds no node to idle} 60 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 260 0 0 {name=CD model=cap_cmim w=6.4e-6 l=6.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 230 0 0 {name=p101 sig_type=std_logic lab=RC}
 C {lab_pin.sym} 420 290 0 0 {name=p102 sig_type=std_logic lab=VSS}
