@@ -40,8 +40,8 @@ def test_quantizer_variant_swaps_one_instance_each():
     assert body.startswith(".subckt quantizer_variant ")
     assert "xpre TOPP TOPN START IDLE XP XN VDD VSS preamp_plus" in body
     assert body.count(" latch_plus") == 1
-    assert "xl10 XP XN EN10 RST P10 N10 D0 RDYB10 VDD VSS latch_plus" in body
-    assert "xl9 XP XN EN9 RST P9 N9 D1 RDYB9 VDD VSS latch\n" in body
+    assert "xl10 XP XN EN10 P10 N10 D0 RDY10 RDYB10 IDLE VDD VSS latch_plus" in body
+    assert "xl9 XP XN EN9 P9 N9 D1 RDY9 RDYB9 IDLE VDD VSS latch\n" in body
 
 
 def test_length_variant_changes_one_device():

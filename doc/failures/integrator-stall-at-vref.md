@@ -96,6 +96,16 @@ bench's guess deck of typical sample 2 stalled at 55.0 ns every time, and the sa
 ran through. The mismatch bench stops at DONE on a condition that reads the time from a PWL source
 (v(timer), 0 V at 0 s to 1 V at 1 s), which leaves the time steps as they were.
 
+The cause was found by tracing one stalled deck through the simulator's Newton iterations (design
+review, DR30). In a step of about 130 ps while a latch regenerates, the iterates flip sign and grow,
+with plate nodes past 100 V and an internal gate near 4,500 V, until most unknowns are NaN. PSP 103
+has no voltage limiting to stop that. ngspice 45 then starts every retry, at dt/8 down to 1e-20 s,
+from the NaN iterate, with 100 iterations each whatever itl4 says, so no retry can succeed. VREF is
+named only because it is the first free unknown. This is why every change above only moved the
+stall: each changed the time steps. A simulator that restores the last accepted solution before a
+retry ran both stalling decks through, but it cannot be built here, since the simulator's source is
+not served to CI. The benches keep their fallback runs and count them.
+
 The case stands in the pending list as integrator_stall.
 
 Runs: staircase bench at fast and typical, the stalled decks with the option variants, with the separate
