@@ -1,7 +1,7 @@
 * pin      | driven by
 * Pk, k<10 | latch k, inverter on node B, which XN pulls down: high when TOPP was above TOPN
 * Nk, k<10 | latch k, inverter on node A, which XP pulls down: high when TOPN was above TOPP
-* D(10-k)  | latch k, second inverter on node B, same sense as Pk
+* D(10-k)  | latch k, two inverters behind Pk, same sense as Pk
 * DONE     | ready cell 10, the enable it would give an eleventh latch
 *
 * Pk drives the P-array driver of bit k and Nk the N-array driver. The input pair inverts:
@@ -74,7 +74,7 @@ xr9_w EN10 IDLE VSS ready_wires
 * preamplifier in reset until the next track phase
 xl10 XP XN EN10 P10 N10 D0 RDY10 RDYB10 IDLE VDD VSS latch
 xl10_w P10 N10 D0 RDYB10 VSS latch_wires
-xrd10 RDY10 RC10 VSS rppd w=0.5e-6 l=4e-6 m=1 b=0
+xrd10 RDY10 RC10 VSS rppd w=0.5e-6 l=10e-6 m=1 b=0
 xr10 RC10 RST RDYB10 VSS DONE IDLE VDD VSS ready
 xr10_w DONE IDLE VSS ready_wires
 

@@ -255,35 +255,51 @@ C {lab_pin.sym} 2080 1040 0 0 {name=p118 sig_type=std_logic lab=A}
 C {lab_pin.sym} 2120 1070 0 2 {name=p119 sig_type=std_logic lab=N}
 C {lab_pin.sym} 2120 1040 0 2 {name=p120 sig_type=std_logic lab=VDD}
 T {pull-up of n} 2160 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=MODN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=MOXN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 20 1270 0 2 {name=p121 sig_type=std_logic lab=D}
-C {lab_pin.sym} -20 1300 0 0 {name=p122 sig_type=std_logic lab=B}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 20 1270 0 2 {name=p121 sig_type=std_logic lab=DX}
+C {lab_pin.sym} -20 1300 0 0 {name=p122 sig_type=std_logic lab=P}
 C {lab_pin.sym} 20 1330 0 2 {name=p123 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1300 0 2 {name=p124 sig_type=std_logic lab=VSS}
-T {pin copy of p, 20 fF and wire} 60 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1300 0 0 {name=MODP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {pin buffer reads p, so a and b carry the same load} 60 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1300 0 0 {name=MOXP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 440 1270 0 2 {name=p125 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 400 1300 0 0 {name=p126 sig_type=std_logic lab=P}
+C {lab_pin.sym} 440 1330 0 2 {name=p127 sig_type=std_logic lab=DX}
+C {lab_pin.sym} 440 1300 0 2 {name=p128 sig_type=std_logic lab=VDD}
+T {pull-up of the pin buffer} 480 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1300 0 0 {name=MODN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} 860 1270 0 2 {name=p129 sig_type=std_logic lab=D}
+C {lab_pin.sym} 820 1300 0 0 {name=p130 sig_type=std_logic lab=DX}
+C {lab_pin.sym} 860 1330 0 2 {name=p131 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 860 1300 0 2 {name=p132 sig_type=std_logic lab=VSS}
+T {pin copy of p, 20 fF and wire} 900 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1300 0 0 {name=MODP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.408p ad=0.408p ps=3.08u pd=3.08u}
-C {lab_pin.sym} 440 1270 0 2 {name=p125 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 400 1300 0 0 {name=p126 sig_type=std_logic lab=B}
-C {lab_pin.sym} 440 1330 0 2 {name=p127 sig_type=std_logic lab=D}
-C {lab_pin.sym} 440 1300 0 2 {name=p128 sig_type=std_logic lab=VDD}
-T {pull-up of d} 480 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1300 0 0 {name=MK1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 1280 1270 0 2 {name=p133 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1240 1300 0 0 {name=p134 sig_type=std_logic lab=DX}
+C {lab_pin.sym} 1280 1330 0 2 {name=p135 sig_type=std_logic lab=D}
+C {lab_pin.sym} 1280 1300 0 2 {name=p136 sig_type=std_logic lab=VDD}
+T {pull-up of d} 1320 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1300 0 0 {name=MK1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 860 1270 0 2 {name=p129 sig_type=std_logic lab=IDLE}
-C {lab_pin.sym} 820 1300 0 0 {name=p130 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 860 1330 0 2 {name=p131 sig_type=std_logic lab=K}
-C {lab_pin.sym} 860 1300 0 2 {name=p132 sig_type=std_logic lab=VSS}
-T {pulls idle low while enabled and undecided} 900 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1300 0 0 {name=MK2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 1700 1270 0 2 {name=p137 sig_type=std_logic lab=IDLE}
+C {lab_pin.sym} 1660 1300 0 0 {name=p138 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1700 1330 0 2 {name=p139 sig_type=std_logic lab=K}
+C {lab_pin.sym} 1700 1300 0 2 {name=p140 sig_type=std_logic lab=VSS}
+T {pulls idle low while enabled and undecided} 1740 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1300 0 0 {name=MK2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 1280 1270 0 2 {name=p133 sig_type=std_logic lab=K}
-C {lab_pin.sym} 1240 1300 0 0 {name=p134 sig_type=std_logic lab=RDYB}
-C {lab_pin.sym} 1280 1330 0 2 {name=p135 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 1300 0 2 {name=p136 sig_type=std_logic lab=VSS}
-T {pull-down stack} 1320 1340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 1270 0 2 {name=p141 sig_type=std_logic lab=K}
+C {lab_pin.sym} 2080 1300 0 0 {name=p142 sig_type=std_logic lab=RDYB}
+C {lab_pin.sym} 2120 1330 0 2 {name=p143 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 1300 0 2 {name=p144 sig_type=std_logic lab=VSS}
+T {pull-down stack} 2160 1340 0 0 0.2 0.2 {}
