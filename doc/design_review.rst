@@ -16,7 +16,8 @@ kicked below VSS in hold. The MSB bottom plate settles in 1.0 to 1.36 ns, not 0.
 to 4.5 µm square. These changes had a review of their own, whose findings follow the table of the
 first cut.
 
-Cases DR16 to DR24 came from a reading of the first cut, its netlists, benches and notes.
+Cases DR16 to DR24 came from a reading of the first cut, its netlists, benches and notes, and DR34
+from a second reading. DR25 to DR33 are in the section after the drawing.
 
 .. list-table::
    :header-rows: 1
@@ -233,7 +234,7 @@ Cases DR16 to DR24 came from a reading of the first cut, its netlists, benches a
        gain together. Offset σ estimate 2.8 LSB fast, 1.9 fast_cold, 1.3 typical, 0.8 slow; four
        fast samples gave 3.0 LSB rms. The mismatch bench prints each sample's offset.
      - ``preamp_offset`` and ``latch1_threshold`` studies, ``mismatch`` bench (offset_lsb)
-   * - DR25
+   * - DR34
      - Second reading. With top-plate sampling the code follows the charge on Cp at the sampled
        voltage, and most of Cp was planned as PMOS gate, whose capacitance moves with voltage. A
        150/90 fF step would give a third harmonic near -60 dBc, which neither sfdr nor a model
@@ -244,6 +245,130 @@ Cases DR16 to DR24 came from a reading of the first cut, its netlists, benches a
        switches, DAC and preamplifier, gives an HD3 of -107.6 dBc at typical. The model, not
        built yet, must still take this curve rather than a constant Cp.
      - ``topplate_charge`` bench (row topplate_hd3, typical, slow and fast)
+
+After the drawing
+-----------------
+
+The drawn quantizer failed at slow and CI grew to 93 to 109 minutes. A reading of the netlists,
+the layout notes and the benches, runs on scratch copies of the code of commit 8aa4c03 and one
+reviewer of the revised plan gave the cases below. The decision chain was then rebuilt on the
+schematic. Figures named sim are ``signoff sim`` runs of this commit's benches on the schematic with
+estimated wire loads, and CI is the clean-clone ``make check`` named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 30 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR25
+     - At slow and 0.5 V common mode a decision step took 7.0 ns with estimated wire loads against
+       4 ns. The ready delay took 2.89 ns of it: sized for the MSB at fast, used for every bit,
+       behind a 0.15 µm inverter in weak inversion at slow, so each fF on its node cost 127 ps.
+     - serious
+     - a resistor per bit in the quantizer (50 µm for bit 1, 45 µm for bits 2 to 4, 38 µm for bits
+       5 to 9), a 6.4 µm capacitor, a 1/1 µm first inverter and latch inputs of 2/0.5 µm. An input
+       pair of 60/0.2 µm saved only 0.5 ns a conversion at slow and raised the residue at latches 7
+       to 10 to 0.048 LSB at slow and 0.050 at fast_cold (sim), so the pair stays 60/0.13 µm. The
+       step is 5.3 to 5.6 ns with wire loads (sim), latch 10 decides 53 ns
+       after START at 0.5 V and 36 ns at 0.03 V, and the conversion takes 37.8 ns at -40 C and
+       40.5 ns at 125 C (sim). The ready delays of 1.6 to 2.1 ns at slow are set by the reset kick
+       (DR26), so about 4 ns is not reached (pending chain_step).
+     - ``quantizer`` and ``conversion`` benches, settling rows at every corner
+   * - DR26
+     - When PRE rises XP and XN collapse through the input pair and kick the plate difference by
+       about 4 LSB, decaying in about 0.3 ns. With later delays of 0.9 to 1.2 ns at slow the kick
+       fell on the next enable: 10.9 LSB at slow, 5.7 at fast (sim).
+     - serious
+     - not removed. A follower of PRE driving 38 fF onto each plate with a second equaliser on IDLE
+       held slow but left 0.076 LSB at latches 7 to 10 at fast, so it was not kept. The delays
+       outlast the kick, and the IDLE pull-up has the next enable on the IDLE side so that the reset
+       starts 0.6 to 0.8 ns after the ready at slow (failure note on short ready delays and the
+       reset kick).
+     - rows settle_error and settle_error_late at every corner
+   * - DR27
+     - The ready gate read the pin D, which carries 35 fF, so one sign took 0.83 ns and the other
+       0.36 ns from A or B to RDYB at slow.
+     - minor
+     - the ready is a NAND of A and B with a strong pull-up and one inverter to RDYB: 0.50 ns for
+       either sign at slow (sim), latch 10's at 0.78 ns. D is a buffer of P (review of the leaner
+       chain, CR-L1). DONE is the enable that ready cell 10 would give an eleventh latch, through a
+       10 µm resistor, and comes 0.5 ns after D0 at slow and 0.26 ns at fast_cold (sim, review).
+     - ``quantizer`` bench, both signs; DONE against D0 in the review
+   * - DR29
+     - A conversion costs about 1,000 time points, 89% of the time in 730 PSP evaluations a point,
+       600 of them in the latches and ready cells.
+     - serious for CI
+     - latch 36 and ready cell 7 devices (were 39 and 16), 583 in the converter (pending
+       transistor_count). The mismatch bench keeps every converter instance in its order, runs a
+       sample's rounds in one ngspice process through its shared library and stops each at DONE
+       (7 to 11% fewer time points a round, sim).
+     - CI wall time and CPU-minutes in the README
+   * - DR30
+     - The stall note and the pending row said the cause of the stalls at VREF was not found.
+     - minor
+     - both now give it: Newton divergence inside PSP 103, which has no voltage limiting, retried
+       from the NaN iterate. The fallback runs stay and are counted.
+     - stalled_decks figures, pending integrator_stall
+   * - DR32
+     - 2/0.5 µm latch inputs have half the area of 2/1 µm, so the division needed grows from 13 to
+       19.
+     - serious if the division falls
+     - the row's limit is 19; latch_division gives at least 51 at fast (bounded by its 0.1 LSB
+       bisection, sim)
+     - row latch_offset_division
+   * - DR33
+     - A residue at a late enable shifts every threshold of that latch with the previous decision's
+       sign, and latches 7 to 10 hold 94% of the thresholds.
+     - serious
+     - row settle_error_late, 0.04 LSB at latches 7 to 10 at every corner; the model is to take
+       the residue with the previous decision's sign
+     - row settle_error_late
+
+Review of the leaner decision chain
+-----------------------------------
+
+The rebuilt latch and ready cell were reviewed by one reviewer who had the specification, the
+plan, the leaf netlists and the quantizer netlist before and after the change, and a description
+of it. The reviewer ran the quantizer bench at slow and fast_cold, latch_load at typical and fast,
+and a harness of one latch set up as latch 10 behind the real preamplifier, nine waiting latches
+and the pin loads, without mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 30 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - CR-L1
+     - Node B drove the D inverter and node A had no matching load, and the ready NAND is not
+       symmetric. At fast and 0.02 V common mode, +0.1 and +0.2 mV both decided the wrong sign,
+       so the threshold sat 0.10 to 0.15 LSB from that of latch 1 with no mismatch.
+     - minor
+     - D is now a buffer of P, so A and B carry the same inverter. The NAND's stack order is kept;
+       with a matching load on A the reviewer found its share below 10 µV.
+     - ``mismatch`` bench (threshold_spread at fast)
+   * - CR-L2
+     - For about 0.1 ns at each enable the input device sees 1.387 V from drain to gate at
+       fast_cold and 1.384 V at fast, and S parked at VDD gives 1.358 V to XP.
+     - observation
+     - open
+     - pending review_latch_input_stress
+
+Cases that did not fail, each from the reviewer's runs: every decision right at slow and fast_cold;
+D0 settled 0.15 to 0.52 ns before DONE, also 1 µV from the threshold; a false ready on the
+common-mode dip at fast_cold still ended with the preamplifier's sign; XP and XN within 2 mV of VSS
+and PRE high at every enable; a conversion abandoned by RST read 0 for its undecided bits, every
+node was reset within 1.7 ns and the next conversion of the other sign was right; the last enable
+fell 0.99 ns after RST at slow; the load imbalance was 1.3e-4 fF at typical and 1.1e-4 fF at fast.
+The reviewer did not run the converter benches, mismatch samples, crossed corners or the first
+conversion after power-up.
 
 Crossed corners
 ---------------

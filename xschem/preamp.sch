@@ -12,15 +12,15 @@ C {opin.sym} -200 160 0 0 {name=p1004 lab=XP}
 C {opin.sym} -200 200 0 0 {name=p1005 lab=XN}
 C {iopin.sym} -200 240 0 0 {name=p1006 lab=VDD}
 C {iopin.sym} -200 280 0 0 {name=p1007 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.2u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=14.4p ad=11.4p ps=82.88u pd=62.28u}
 C {lab_pin.sym} 20 30 0 2 {name=p1 sig_type=std_logic lab=XP}
 C {lab_pin.sym} -20 0 0 0 {name=p2 sig_type=std_logic lab=TOPP}
 C {lab_pin.sym} 20 -30 0 2 {name=p3 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 20 0 0 2 {name=p4 sig_type=std_logic lab=VDD}
-T {input pair: 10 um fingers (wider ones lose current), 0.2 um long for a shorter decision step at slow} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 0 0 0 {name=MP2 l=0.2u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
+T {input pair: 10 um fingers (wider ones lose current), 45 to 55 fF on each top plate} 60 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 0 0 0 {name=MP2 l=0.13u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=14.4p ad=11.4p ps=82.88u pd=62.28u}
 C {lab_pin.sym} 440 30 0 2 {name=p5 sig_type=std_logic lab=XN}
@@ -84,22 +84,21 @@ C {lab_pin.sym} 820 260 0 0 {name=p34 sig_type=std_logic lab=IDLE}
 C {lab_pin.sym} 860 290 0 2 {name=p35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 860 260 0 2 {name=p36 sig_type=std_logic lab=VSS}
 T {idle buffer} 900 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 260 0 0 {name=MB1P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 260 0 0 {name=MB1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 1280 290 0 2 {name=p37 sig_type=std_logic lab=IDLEB}
 C {lab_pin.sym} 1240 260 0 0 {name=p38 sig_type=std_logic lab=IDLE}
 C {lab_pin.sym} 1280 230 0 2 {name=p39 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1280 260 0 2 {name=p40 sig_type=std_logic lab=VDD}
-T {strong pull-up: idleb rises early in the enable's fall of idle} 1320 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 260 0 0 {name=MB2N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 260 0 0 {name=MB2N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 1700 230 0 2 {name=p41 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 1660 260 0 0 {name=p42 sig_type=std_logic lab=IDLEB}
 C {lab_pin.sym} 1700 290 0 2 {name=p43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700 260 0 2 {name=p44 sig_type=std_logic lab=VSS}
-T {pulls pre down hard, so the tail turns on soon after the enable} 1740 300 0 0 0.2 0.2 {}
+T {drives the tail gate and both resets} 1740 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 260 0 0 {name=MB2P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
@@ -115,35 +114,3 @@ C {lab_pin.sym} -20 520 0 0 {name=p50 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 20 550 0 2 {name=p51 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 20 520 0 2 {name=p52 sig_type=std_logic lab=VSS}
 T {equaliser: the dac step kicks xp and xn through the input pair while the resets hold them, 4 um leaves 0.4 mV at the end of reset} 60 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 520 0 0 {name=MCF l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 440 490 0 2 {name=p53 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 400 520 0 0 {name=p54 sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 440 550 0 2 {name=p55 sig_type=std_logic lab=CANCEL}
-C {lab_pin.sym} 440 520 0 2 {name=p56 sig_type=std_logic lab=VSS}
-T {follower: cancel rises to vdd less an nmos threshold, so its step tracks the input pair's charge over the corners} 480 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 520 0 0 {name=MCD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 860 490 0 2 {name=p57 sig_type=std_logic lab=CANCEL}
-C {lab_pin.sym} 820 520 0 0 {name=p58 sig_type=std_logic lab=IDLEB}
-C {lab_pin.sym} 860 550 0 2 {name=p59 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 860 520 0 2 {name=p60 sig_type=std_logic lab=VSS}
-T {clears cancel as the tail turns on} 900 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 520 0 0 {name=CCP model=cap_cmim w=4.7e-6 l=4.7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1260 490 0 0 {name=p61 sig_type=std_logic lab=TOPP}
-C {lab_pin.sym} 1260 550 0 0 {name=p62 sig_type=std_logic lab=CANCEL}
-T {about 34 fF: returns the gate charge the input pair takes from the plate as the tail turns off, which the reference's 50 ohm would otherwise turn into a plate difference} 1300 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 520 0 0 {name=CCN model=cap_cmim w=4.7e-6 l=4.7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1680 490 0 0 {name=p63 sig_type=std_logic lab=TOPN}
-C {lab_pin.sym} 1680 550 0 0 {name=p64 sig_type=std_logic lab=CANCEL}
-T {matched to ccp} 1720 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 520 0 0 {name=MEQ2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-C {lab_pin.sym} 2120 490 0 2 {name=p65 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 2080 520 0 0 {name=p66 sig_type=std_logic lab=IDLE}
-C {lab_pin.sym} 2120 550 0 2 {name=p67 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 2120 520 0 2 {name=p68 sig_type=std_logic lab=VSS}
-T {equaliser from idle: xp and xn meet before pre turns the tail off} 2160 560 0 0 0.2 0.2 {}

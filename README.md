@@ -10,8 +10,9 @@ each decision.
 The quantizer sets foysar apart. One dynamic integrating preamplifier with a PMOS input pair is
 shared by ten regenerative latches. Latch k takes decision k, holds it until the next track phase,
 and drives bit k of both arrays through its own pair of inverter drivers, so the latch is both the
-data register and the DAC driver. When latch k has decided, its ready output resets the
-preamplifier and, after an RC delay that covers DAC settling, enables latch k+1. A cross-coupled
+data register and the DAC driver. When latch k has decided, a gate on its own latch nodes gives
+ready, which resets the preamplifier and, after an RC delay whose resistor is chosen for each bit,
+enables latch k+1. A cross-coupled
 NMOS pair makes the preamplifier regenerate, and an equaliser clears its outputs in reset. There is
 no synthesised logic anywhere in the macro. In hold the gates of the off sampling switches are
 kicked below VSS, so they leak little into the plate that falls at the first step.
