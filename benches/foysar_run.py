@@ -248,7 +248,7 @@ def run_decks(decks, resume=()):
             )
         text = log.read_text(errors="replace")
         if "Timestep too small" in text:
-            # stalls at node vref, cause not found (failure note); each is counted and its log kept
+            # stalls at node vref (failure note): each is counted and its log kept
             if path in resume:
                 STALLED.append(path)
                 return log

@@ -303,7 +303,7 @@ class Rounds:
         for name, points in source_values(input_lsb, steps_lsb).items():
             self.spice.command(f"alter @{name}[pwl] = [ {points} ]")
         if session.stalled(self.spice.command(f"tran 1n {run.rise_time(1) - 1e-9:.6g}")):
-            # stalls at node vref, cause not found (failure note); the round goes to a deck of its own
+            # a stall at node vref (failure note) sends the round to a deck of its own
             run.STALLED.append(folder)
             path = folder / "pivoted.sp"
             run.run_decks([(path, round_deck(self.corner, input_lsb, steps_lsb, output, True, run.PIVOTED))])

@@ -28,8 +28,7 @@ def main():
     print(f"settle_error_lsb = {abs(settling.worst([error for _, error in errors])):.4f}")
 
     # latches 7 to 10 hold most of the thresholds, and a residue there shifts all of them
-    late = [error for latch, error in errors if latch >= LATE_LATCH]
-    print(f"settle_error_late_lsb = {abs(settling.worst(late)):.4f}")
+    print(f"settle_error_late_lsb = {abs(settling.worst_from(errors, LATE_LATCH)):.4f}")
     print(f"settle_tails_not_exponential = {irregular}")
     print(f"time_points = {run.run_statistics(log)[0]}")
     print(f"stalled_decks = {len(run.STALLED)}")

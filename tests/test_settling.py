@@ -92,3 +92,18 @@ def test_garbled_waveform_fails():
 def test_no_edges_has_no_worst():
     with pytest.raises(settling.SettlingError):
         settling.worst([])
+
+
+@pytest.mark.parametrize("errors", [
+    [(2, 0.9), (7, 0.01), (8, -0.05), (10, 0.03)],
+    [(10, 0.03), (8, -0.05), (7, 0.01), (2, 0.9)],
+])
+def test_worst_from_keeps_only_the_late_latches_with_sign(errors):
+    assert settling.worst_from(errors, 7) == -0.05
+    assert settling.worst_from(errors, 2) == 0.9
+
+
+@pytest.mark.parametrize("errors", [[], [(2, 0.1), (6, 0.2)], [0.1, 0.2], [(7,)]])
+def test_worst_from_without_late_pairs_fails(errors):
+    with pytest.raises(settling.SettlingError):
+        settling.worst_from(errors, 7)

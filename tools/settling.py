@@ -61,3 +61,18 @@ def worst(errors):
     if not errors:
         raise SettlingError("no firing edges")
     return max(errors, key=abs)
+
+
+def worst_from(errors, first_latch):
+    """The worst error, with its sign, among (latch, error) pairs of latch first_latch and later."""
+    chosen = []
+    for pair in errors:
+        try:
+            latch, error = pair
+        except (TypeError, ValueError):
+            raise SettlingError(f"{pair!r} is not a (latch, error) pair") from None
+        if latch >= first_latch:
+            chosen.append(error)
+    if not chosen:
+        raise SettlingError(f"no enable of latch {first_latch} or later")
+    return worst(chosen)
