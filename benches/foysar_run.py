@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tools import session, settling, waveform  # noqa: E402
+from tools import settling, waveform  # noqa: E402
 
 PERIOD = 100e-9
 TRACK = 30e-9
@@ -217,13 +217,6 @@ def fallback(deck):
     return None
 
 
-def failed(returncode, text):
-    """Whether a finished ngspice run failed, from its exit status and log. A deck that stops at a
-    condition of its own ('stop when') is interrupted on purpose."""
-    interrupted = "simulation interrupted" in text and "condition met: stop" not in text
-    return returncode != 0 or interrupted or "\nError" in text
-
-
 def run_decks(decks, resume=()):
     """Runs each (path, text) deck in its own ngspice process and folder, workers() at once.
 
@@ -258,7 +251,7 @@ def run_decks(decks, resume=()):
                 log.replace(path.with_suffix(f".stalled{number}.log"))
                 STALLED.append(path)
                 return one((path, again))
-        if failed(result.returncode, text):
+        if result.returncode != 0 or "simulation interrupted" in text or "\nError" in text:
             raise BenchError(f"ngspice failed on {path}, see {log}")
         return log
 
@@ -267,14 +260,9 @@ def run_decks(decks, resume=()):
 
 
 def cpu_minutes():
-    """CPU time of every ngspice process this bench has run and waited for, and of this process
-    once it has loaded ngspice as a library."""
+    """CPU time of every ngspice process this bench has run and waited for."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = usage.ru_utime + usage.ru_stime
-    if session.Session.loaded is not None:
-        usage = resource.getrusage(resource.RUSAGE_SELF)
-        seconds += usage.ru_utime + usage.ru_stime
-    return seconds / 60
+    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def run_statistics(log):

@@ -283,8 +283,11 @@ estimated wire loads, and CI is the clean-clone ``make check`` named in the READ
        about 4 LSB, decaying in about 0.3 ns. With later delays of 0.9 to 1.2 ns at slow the kick
        fell on the next enable: 10.9 LSB at slow, 5.7 at fast (sim).
      - serious
-     - not removed. A follower of PRE driving 38 fF onto each plate with a second equaliser on IDLE
-       held slow but left 0.076 LSB at latches 7 to 10 at fast, so it was not kept. The delays
+     - not removed. Most of the kick is the input pair's gate charge leaving both plates as the
+       tail turns off, which sags VREF behind its 50 Ω source and turns into a difference because
+       the two arrays hold different numbers of units on VREF. A follower of PRE driving 38 fF onto
+       each plate with a second equaliser on IDLE held slow but left 0.076 LSB at latches 7 to 10 at
+       fast, so it was not kept. The delays
        outlast the kick, and the IDLE pull-up has the next enable on the IDLE side so that the reset
        starts 0.6 to 0.8 ns after the ready at slow (failure note on short ready delays and the
        reset kick).
@@ -303,9 +306,10 @@ estimated wire loads, and CI is the clean-clone ``make check`` named in the READ
        600 of them in the latches and ready cells.
      - serious for CI
      - latch 36 and ready cell 7 devices (were 39 and 16), 583 in the converter (pending
-       transistor_count). The mismatch bench keeps every converter instance in its order, runs a
-       sample's rounds in one ngspice process through its shared library and stops each at DONE
-       (7 to 11% fewer time points a round, sim).
+       transistor_count). A mismatch bench that keeps every converter instance in its order, runs
+       a sample's rounds in one ngspice session and stops each at DONE took 7 to 11% fewer time
+       points a round, but left 12 of 20 samples unbracketed at slow in CI, so the previous bench
+       stays (failure note on the mismatch bench in one session, pending mismatch_harness).
      - CI wall time and CPU-minutes in the README
    * - DR30
      - The stall note and the pending row said the cause of the stalls at VREF was not found.

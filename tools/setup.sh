@@ -15,11 +15,6 @@ if ((${#missing[@]})); then
   echo "setup: not on PATH: ${missing[*]}" >&2
   exit 1
 fi
-# the mismatch bench drives ngspice through its shared library
-if [ ! -e /usr/local/lib/libngspice.so ]; then
-  echo "setup: no /usr/local/lib/libngspice.so" >&2
-  exit 1
-fi
 if ! "${PYTHON_EXE:-python3}" -c 'import pya' 2>/dev/null; then
   echo "setup: ${PYTHON_EXE:-python3} has no klayout module (pya)" >&2
   exit 1

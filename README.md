@@ -147,7 +147,7 @@ benches run their decks on every core when run alone and one at a time under `ma
 | `spice/` | `quantizer.spice` and `foysar.spice` above the leaf cells, and `wires/`, the estimated wire loads of each block |
 | `layout/` | the Magic script that draws the quantizer, and the GDS fix-up it needs |
 | `benches/` | ngspice decks and the command benches that run several decks |
-| `tools/` | measurement code: waveform reading, least-squares fit, coherent FFT, threshold and bracket search, settling estimate, offsets, and the ngspice session the mismatch bench drives through the shared library |
+| `tools/` | measurement code: waveform reading, least-squares fit, coherent FFT, threshold and bracket search, settling estimate, offsets |
 | `signoff/` | the locked limits, the configurations `foysar.toml` and `quantizer.toml`, and the open items in `pending` |
 | `studies/` | the configuration of the runs outside CI: crossed corners, checks of the threshold search and of the settling estimate, offset studies |
 | `doc/` | the design review, the datasheet, the layout, and the notes on design failures met |

@@ -7,6 +7,12 @@ build/layout/quantizer.gds, and `make layout-plot` draws doc/quantizer_layout.pn
 
 ![preamplifier, latch 1 and ready cell 1](quantizer_layout.png)
 
+The drawing is that of the previous decision chain (latch of 39 devices, ready cell of 16 with its
+own resistor). Its schematic is kept as layout/quantizer_drawn.spice, against which LVS and the
+extraction run in `signoff/quantizer.toml`. The converter now uses a leaner chain (latch of 36
+devices, ready cell of 7 with a resistor per bit in the quantizer), which is not drawn yet, so the
+converter benches simulate its schematic.
+
 ## Floorplan
 
 The cells stand in one row on a common baseline: the preamplifier, then latch k and ready cell k

@@ -93,8 +93,8 @@ abstol 1e-11 (which had let sample 15's deck run through) it stalled 9 times bef
 A `stop when time > t` in a deck makes ngspice put a breakpoint at t, which restarts the step control
 there as any source corner does. With `stop when time > 50.3n when v(done) > 0.6` added, the mismatch
 bench's guess deck of typical sample 2 stalled at 55.0 ns every time, and the same deck without the line
-ran through. The mismatch bench stops at DONE on a condition that reads the time from a PWL source
-(v(timer), 0 V at 0 s to 1 V at 1 s), which leaves the time steps as they were.
+ran through. A condition that reads the time from a PWL source (v(timer), 0 V at 0 s to 1 V at 1 s)
+leaves the time steps as they were.
 
 The cause was found by tracing one stalled deck through the simulator's Newton iterations (design
 review, DR30). In a step of about 130 ps while a latch regenerates, the iterates flip sign and grow,

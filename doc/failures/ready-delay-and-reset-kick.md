@@ -21,11 +21,22 @@ PRE buffers, shortened a conversion at slow by only 0.5 ns and raised the residu
 to 0.048 LSB at slow and 0.050 at fast_cold, since the larger pair kicks harder, so the preamplifier
 kept its sizes.
 
+Most of the kick is common mode at first. When the tail turns off, TAIL falls and the input pair's
+gate charge leaves both plates together, 3.5 to 6.0 mV of common mode over the corners. That charge
+reaches VREF through the bottom plates and sags it behind its 50 ohm source, and since the two
+arrays hold different numbers of units on VREF, the sag becomes a plate difference that grows with
+the code and decays in about 0.25 ns. With the reference source at 1 milliohm in the same deck the
+plates were back within 0.25 LSB 0.10 ns after PRE rose, against 0.42 ns (fast, whole converter,
+RELTOL 1e-4, previous chain). The regenerated XP and XN add 1.8 to 2.6 LSB with the sign of each
+decision, which is gone about 0.15 ns after PRE rises at fast.
+
 A cancelling network was tried on the preamplifier: a follower of PRE driving 38 fF onto each plate
 to return the input pair's gate charge, with a second equaliser on IDLE that meets XP and XN before
 the tail turns off. With the resistors above it held slow but left 0.076 LSB at latches 7 to 10 at
 fast and 0.047 at fast_cold, against 0.04, and with resistors of 35 and 28 µm 0.76 LSB at slow, so
-it was not kept.
+it was not kept. A later form of the network (5 µm capacitors, no second equaliser) brought the
+plates within 0.25 LSB 0.14 to 0.24 ns after PRE rose, against 0.42 to 0.44 ns, on the previous
+chain, but it has not been run with the leaner chain.
 
 Runs: settling bench at slow, fast, fast_cold and typical, and quantizer bench copies saving IDLE,
 PRE and the plates, schematic.
