@@ -32,51 +32,59 @@ kicked below VSS, so they leak little into the plate that falls at the first ste
 
 ## Results
 
-No figure below comes from an extracted layout or from the model. Each names its run. `CI` is a
-`make check` of commit 8aa4c03 in a clean clone with an empty HOME on this 8-core machine, which
-ended `SIGNOFF OPEN` for both configurations in 95 minutes (5,711 s). `sim` is a `signoff sim` run of the
-committed bench. Both simulate the schematic (leaf cells as xschem netlists with estimated wire
-loads). The table of the last `signoff run` is `build/signoff/foysar/spec/table.md`.
+No figure below comes from an extracted layout or from the model. Each names its run, and every run
+simulates the schematic (leaf cells as xschem netlists with estimated wire loads). `CI` is the
+`make check` of commit 0e686bd in a clean clone with an empty HOME on this 8-core machine, the
+leaner decision chain as it stands. That run did not finish. Its mismatch bench, since withdrawn
+(failure note on the mismatch bench in one session), left 12 of 20 samples unbracketed at slow, and
+the run was stopped after 99 minutes while sample_hold, latch_division and the rest of the
+mismatch samples ran. The benches that had finished keep their figures, and signoff then ran the
+project rows. `sim` is a `signoff sim` run of the committed bench on the circuits of 0e686bd,
+which HEAD keeps; the mismatch figures come from HEAD's bench. `CI 8aa4c03` is the last whole clean-clone run, of the previous chain,
+quoted only for benches whose circuits and decks have not changed since.
 
 | row | limit | figure | where | run | status |
 |---|---|---|---|---|---|
-| staircase_typical | 2 LSB | 0.508 LSB | typical | CI | met |
-| staircase | 4 LSB | 0.508 (typical), 0.577 (slow), 0.527 (fast), 0.807 LSB (fast_cold) | every corner | CI | met |
-| conversion_time | 60 ns | 49.6 ns at -40 C, 50.4 ns at 125 C | slow | CI | met |
-| conversion_time_stretch | 40 ns | 50.4 ns | slow | CI | missed (stretch, gates nothing) |
-| threshold_spread | 2 LSB | 0.45 to 0.91 LSB at each of typical, slow and fast, bounds from brackets of at most 0.5 LSB | typical, slow, fast, 20 samples each | CI | met |
-| sfdr | 66 dB | 72.4 dB (fast, -40 C) to 83.5 dB (slow, -40 C) | typical, slow, fast at -40 and 125 C | CI | met |
+| staircase_typical | 2 LSB | 0.544 LSB | typical | CI | met |
+| staircase | 4 LSB | 0.544 (typical), 0.530 (slow), 0.797 (fast), 0.712 LSB (fast_cold) | every corner | CI | met |
+| conversion_time | 60 ns | 37.7 ns at -40 C, 40.0 ns at 125 C | slow | CI | met |
+| conversion_time_stretch | 40 ns | 39.98 ns at 125 C | slow | CI | met (stretch, gates nothing) |
+| threshold_spread | 2 LSB | 0.45 to 0.91 LSB at each of typical, slow and fast, bounds from brackets of at most 0.5 LSB | typical, slow, fast, 20 samples each | sim | met |
+| sfdr | 66 dB | 72.4 dB (fast, -40 C) to 83.5 dB (slow, -40 C) | typical, slow, fast at -40 and 125 C | CI 8aa4c03 | met |
 | sndr | 58 dB | none | | the model is not built | open |
-| power | 250 µW | 177.5 µW | typical | CI | met |
+| power | 250 µW | 184.2 µW | typical | CI | met |
 | model_agreement | 1 LSB | none | | the model is not built | open |
 
-The typical staircase has 523.7 codes a volt, a full scale of 1.955 V peak to peak, and its slowest
-conversion takes 33.4 ns. The full scale is 1.958, 1.952 and 1.952 V at slow, fast and fast_cold.
-The thresholds of the mismatch bench come from decisions (design review, DR16). CI brackets each
-one to 0.5 LSB or less, starting with steps of 0.45 LSB, and bounds the spread from the brackets'
-outer ends, so the figure can only read high. At 0.08 LSB the same search agreed with direct
-decisions at the found threshold ±0.05 LSB for every latch at typical (samples 1 and 2, before the
-switch and equaliser changes and before the search's first step became 0.45 LSB) and at fast
-(sample 1). The mean of the ten thresholds, the untrimmed offset, has an rms over the 20 samples of
-1.28 LSB at typical, 0.86 at slow and 2.72 at fast (CI).
+The sample_hold bench holds the switches, the arrays and stand-ins for the preamplifier's gates and
+the quantizer's clock inputs, none of which changed with the decision chain, so its figures are
+those of CI 8aa4c03. The typical staircase has 523.6 codes a volt, a full scale of 1.956 V peak to
+peak, and its slowest conversion takes 27.1 ns (33.4 ns with the previous chain). The full scale is
+1.958, 1.952 and 1.953 V at slow, fast and fast_cold. The thresholds of the mismatch bench come from
+decisions (design review, DR16), each bracketed to 0.5 LSB or less with first steps of 0.45 LSB, and
+the spread is bounded from the brackets' outer ends, so the figure can only read high. The mean of the ten thresholds, the untrimmed
+offset, has an rms over the 20 samples of 1.29 LSB at typical, 0.87 at slow and 2.74 at fast (sim).
 
-The project's own rows hold the plan's block budgets and the cases of the design review. All
-figures are from CI.
+The project's own rows hold the plan's block budgets and the cases of the design review.
 
-| row | limit | figure | where | status |
-|---|---|---|---|---|
-| preamp_gain_latch1, _latch10 | at least 6 | 55.7 (fast, latch 10) to 200.9 (fast, latch 1) | every corner | met |
-| latch_load_balance | 0.1 fF | 0.0043 fF at most | every corner | met |
-| quantizer_wrong, _missing | 0 | 0 and 0 | every corner | met |
-| reset_residue | 0.1 LSB | 0.043 LSB | fast | met |
-| latch_offset_division | at least 13 | at least 51 (the shift stayed within the 0.1 LSB bisection; 1,244 when bisected to 0.005 LSB in a sim run before the latch change) | fast | met |
-| settle_error | 0.25 LSB | 0.0209 (typical), 0.0065 (slow), 0.0602 (fast), 0.0397 LSB (fast_cold), settling bench at RELTOL 1e-4 | every corner | met |
-| driver_settling | 0.6 ns | 1.00 to 1.36 ns | every corner | open |
-| hold_droop | 0.1 LSB | 0.056 LSB | fast | met |
-| topplate_hd3 | -72 dBc | -104.6 dBc (slow) at worst | typical, slow, fast | met |
-| boost_track_time | 1 µs | 4.82 µs | fast | met |
-| switch_ron | 30 Ω | 18.7 Ω | fast | met |
-| switch_stress | 1.32 V | 1.573 V for about 60 ps | fast | open |
+| row | limit | figure | where | run | status |
+|---|---|---|---|---|---|
+| preamp_gain_latch1, _latch10 | at least 6 | 32.4 (fast, latch 10) to 103.6 (fast_cold, latch 1) | every corner | CI (fast, fast_cold), sim (typical, slow) | met |
+| latch_load_balance | 0.1 fF | 0.0026 fF at most | every corner | CI | met |
+| quantizer_wrong, _missing | 0 | 0 and 0 | every corner | CI | met |
+| reset_residue | 0.1 LSB | 0.050 LSB | fast | CI | met |
+| latch_offset_division | at least 19 | at least 51 (the shift stayed within the 0.1 LSB bisection) | fast | sim | met |
+| settle_error | 0.25 LSB | 0.047 (typical), 0.077 (slow), 0.058 (fast), 0.125 LSB (fast_cold) | every corner | sim | met |
+| settle_error_late | 0.04 LSB | 0.019 (typical), 0.029 (slow), 0.013 (fast), 0.025 LSB (fast_cold) | every corner | sim | met |
+| driver_settling | 0.6 ns | 1.00 to 1.36 ns | every corner | CI | open |
+| hold_droop | 0.1 LSB | 0.082 LSB | fast | CI | met |
+| topplate_hd3 | -72 dBc | -104.6 dBc (slow) at worst | typical, slow, fast | CI | met |
+| boost_track_time | 1 µs | 4.82 µs | fast | CI | met |
+| switch_ron | 30 Ω | 18.7 Ω | fast | CI | met |
+| switch_stress | 1.32 V | 1.573 V for about 60 ps | fast | CI | open |
+
+The settling rows were run by `signoff sim` on the committed state, because the CI run's settling
+benches were stopped with it. The latch inputs are now 2/0.5 µm, so the offset division must be
+19, not 13.
 
 The settle_error row reads the settling bench, three conversions with large early steps at RELTOL
 1e-4. Read from the staircase at RELTOL 1e-3 it had been 0.342 LSB at typical, because the plates'
@@ -85,14 +93,22 @@ direct comparison against fully settled plates within 0.005 LSB (failure note on
 estimate; design review, DR23). The hold_droop bench also runs at RELTOL 1e-3 and reads high by
 0.03 to 0.05 LSB (0.0203 LSB at 1e-4 in a review run).
 
-The quantizer is drawn (doc/layout.md) and signed off alone by `signoff/quantizer.toml`: zero DRC
-errors and an LVS match, 58,884 µm² (the clean-clone `make check` of commit 8aa4c03). In the same
-run the quantizer bench on the extracted netlist decided all 40 decisions right at typical, fast and
-fast_cold, but missed 10 and took 8 wrong at slow, because the drawn wiring still makes each
-decision step about 1.9 times the schematic's there. The converter benches therefore still simulate
-the quantizer's schematic with estimated wire loads: on the extracted quantizer the slow corner would
-miss conversions that meet the staircase and conversion_time rows on the schematic, and the
-specification fails a row once met when it is missed.
+The quantizer is drawn (doc/layout.md), but the drawing is that of the previous decision chain, and
+`signoff/quantizer.toml` checks it against that chain's schematic (layout/quantizer_drawn.spice):
+zero DRC errors and an LVS match, 58,884 µm², the strap fault caught (CI). Its quantizer bench on
+the extracted netlist decided all 40 decisions right at typical, fast and fast_cold and missed 10
+and took 8 wrong at slow (CI), as before. The converter benches simulate the leaner chain on its
+schematic until it is drawn again.
+
+The decision chain was rebuilt on the schematic (design review, after the drawing). Each latch reads
+its own nodes for ready, takes the pin D from a buffer of P, and parks its input drains and tail
+node the same way in every state, and each ready cell's delay resistor is chosen for its bit
+(50 µm for bit 1, 45 µm for bits 2 to 4, 38 µm for bits 5 to 9, 10 µm for latch 10, which gives
+DONE). The latch has 36 devices and the ready cell 7 (39 and 16 before), 583 in the converter
+against 703. At slow and 0.5 V common mode a step takes 5.3 to 5.6 ns with wire loads (7.0 ns
+before) and latch 10 decides 51.9 ns after START, 35.3 ns at 0.03 V (sim, quantizer bench). The
+delays must outlast the preamplifier's reset kick, so the step is above the 4 ns aimed at (pending
+chain_step).
 
 Every open row is listed with its reason in `signoff/pending`, which also lists the parts not built
 yet (the real-number model and its planted fault), the review's open case and the integrator stalls
@@ -154,49 +170,37 @@ benches run their decks on every core when run alone and one at a time under `ma
 
 ## Simulation cost
 
-A conversion of the whole converter takes about 1,000 to 1,500 time points at RELTOL 1e-3 (CI, 976
-at typical, 1,024 at slow, 1,000 at fast and 1,484 at fast_cold, stalled runs included). A time
-point costs about 45 ms, alone or with every core busy, 88% of it in the device equations (about
-700 PSP 103 transistors at 4.7 Newton iterations a point; sim, a deck of three periods at typical).
-The figures below are from CI unless marked sim.
+A conversion of the whole converter takes about 890 to 960 time points at RELTOL 1e-3 (CI, 894 at
+typical, 915 at slow, 891 at fast and 959 at fast_cold, stalled runs included), against 976 to 1,484
+with the previous chain, with 583 PSP 103 transistors evaluated at every point instead of 703. The
+figures below are from CI unless marked sim.
 
 | bench | runs in `make check` | CPU-minutes of one run |
 |---|---|---|
-| staircase (four decks, one at a time) | 5 | 48.7 (fast) to 73.8 (fast_cold) |
-| mismatch (one converter conversion, then 2 or 3 harness rounds) | 60 | 2.5 to 6.2, 213 in all |
-| conversion (one first decision a round, then 3 conversions) | 2 | 7.4 and 10.0 |
-| latch_division | 1 | 14.8 |
-| settling (four conversions at RELTOL 1e-4) | 4 | 6.5 to 7.2 minutes of analysis |
-| sample_hold (RELTOL 1e-5, full amplitude) | 6 | about 6 (sim, typical) |
+| staircase (four decks, one at a time) | 5 | 37.6 (fast) to 46.2 (slow), 48.7 to 73.8 before |
+| mismatch (one converter conversion, then 2 or 3 harness rounds) | 60 | 1.9 to 5.2 (sim), 173 for the 60 samples |
+| conversion (one first decision a round, then 3 conversions) | 2 | 10.2 (-40 C) and 6.3 (125 C) |
+| latch_division | 1 | 11.6 (sim) |
+| settling (four conversions at RELTOL 1e-4) | 4 | about 5.5 to 6 minutes of analysis (sim) |
+| sample_hold (RELTOL 1e-5, full amplitude) | 6 | about 6 (sim, typical, previous chain) |
 | quantizer, boost_hold and the other block benches | 4 each, or 1 to 3 | under 6 each |
 
 Under `make check` the two configurations run side by side, `signoff/foysar.toml` with one bench per
 core and `signoff/quantizer.toml` with two runs at a time, so at most ten ngspice processes share the
-8 cores. The clean-clone `make check` of commit 8aa4c03 took 95 minutes, against 94 for commit
-222b767 before it, within CI's 120 and far from the 45 minutes aimed at; CI's own run of commit
-b88b6b7 did not finish within its 120 minutes. The mismatch bench took 213
-CPU-minutes in place of about 240, since its search now starts with steps of 0.45 LSB and takes two
-such steps before doubling (45 rounds at fast where 59 were taken), and the staircase discards four
-conversions in place of eight. The stalls ate most of it: 37 stalled deck runs, 7 of them in the slow
-staircase and 5 in fast_cold's, which took 73.8 CPU-minutes against 50.5 at typical. Signoff starts
-the rows of the locked limits first, so sample_hold, latch_division, the settling bench and the
-block benches start after the sixtieth mismatch sample, and the planted fault runs alone at the end.
-Nothing was left out to shorten it.
+8 cores. No whole clean-clone `make check` of the committed state has been run. The clean-clone run
+of commit 0e686bd was stopped after 99 minutes, because its mismatch bench (since withdrawn) spent up
+to 14 rounds on each unbracketed slow sample. In its first 45 minutes up to three study runs of
+another worktree shared the cores with it. Its staircases took 165 CPU-minutes in all at the four
+corners against 233 in the clean-clone run of commit 8aa4c03, whose whole `make check` took 95
+minutes. The 65 minutes aimed at is not shown. The benches' own figures add up to about 540
+CPU-minutes (five staircases about 210, sixty mismatch samples 173, the rest about 150),
+which take at least 68 minutes on 8 cores.
 
-45 minutes cannot be reached this way. About 700 CPU-minutes on 8 cores take at least 88 minutes,
-and one staircase, whose decks run one at a time under `make check`, takes 49 to 74 CPU-minutes
-alone. Looser tolerances do not help: at RELTOL 1e-3 a whole typical staircase already differs from
-RELTOL 1e-4 by one code at 3 of 64 levels (failure note on loose-tolerance codes, pending
-loose_tolerance), and trtol 14 gave codes up to 84 away.
-
-Converter decks stall now and then with 'Timestep too small ... trouble with node "vref"' (37 runs
-of a deck in that `make check`, 39 and 43 in the two before). Three causes were tried and ruled out:
-a separate reference branch for the sampling switches' hold circuit (design review, withdrawn
-change), the latch's regenerative nodes floating before its enable, whose fix removed false
-decisions at RELTOL 1e-3 but not the stalls, and a node without capacitance, since 10 aF from every
-node to ground (cshunt) made four repeatable stalls run through but stalled two of eight decks of a
-typical staircase (failure notes on the stall at VREF and on latch nodes floating before the
-enable). A stalled staircase deck keeps the conversions it finished and converts only the rest
-in a new deck. Any other deck that stalls is run again with wider pivoting, then at RELTOL 1e-4, and
-a deck that starts at RELTOL 1e-4 is run again with wider pivoting. Each staircase, conversion,
+Converter decks stall now and then with 'Timestep too small ... trouble with node "vref"' (12 of
+the staircase decks and 3 conversion decks in the run of 0e686bd). The cause is Newton divergence
+inside PSP 103, which has no voltage limiting, retried by ngspice from the NaN iterate (design
+review, DR30, and the failure note on the stall at VREF). A stalled staircase deck keeps the
+conversions it finished and converts only the rest in a new deck. Any other deck that stalls is run
+again with wider pivoting, then at RELTOL 1e-4, and a deck that starts at RELTOL 1e-4 is run again
+with wider pivoting. Each staircase, conversion,
 mismatch and settling run prints its count as stalled_decks.

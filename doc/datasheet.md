@@ -26,8 +26,8 @@ the converter's benches still simulate its schematic, and the model is not built
 
 | parameter | value | condition |
 |---|---|---|
-| sampling edge to DONE | 33.4 ns (slowest of 64 staircase levels) | typical |
-| sampling edge to DONE, input within 0.5 LSB of the MSB threshold | 49.6 ns at -40 C, 50.4 ns at 125 C | slow, 1.08 V |
+| sampling edge to DONE | 27.1 ns (slowest of 64 staircase levels) | typical |
+| sampling edge to DONE, input within 0.5 LSB of the MSB threshold | 37.7 ns at -40 C, 40.0 ns at 125 C | slow, 1.08 V |
 | longest CLK-high time | 4.8 µs | fast, 125 C, boost within 0.2 V of VDD |
 | shortest CLK-low time that recharges the boost capacitor | 4.2 ns (7.2 ns slow, -40 C) | fast, 125 C |
 | START after the switch gate has fallen | 0.37 ns or more | every corner of sample_hold |
@@ -40,13 +40,13 @@ low, so the first conversion after power-up is invalid.
 
 | parameter | value | condition |
 |---|---|---|
-| staircase error, 64 levels across ±0.95 V, after offset and gain | 0.508 LSB at typical, 0.79 LSB at worst (fast_cold) | every corner |
-| full scale | 1.955 V peak to peak (523.7 codes a volt) | typical |
+| staircase error, 64 levels across ±0.95 V, after offset and gain | 0.544 LSB at typical, 0.797 LSB at worst (fast) | every corner |
+| full scale | 1.956 V peak to peak (523.6 codes a volt) | typical |
 | sampled-and-held SFDR, 63/128 of the sample rate | 72.4 dB | fast, -40 C (worst of six) |
-| largest threshold difference between latches | at most 0.63 LSB at typical, 0.90 at slow, 0.99 at fast (20 samples each, bounds from 0.5 LSB brackets) | threshold search by decisions |
+| largest threshold difference between latches | at most 0.91 LSB at typical, slow and fast (20 samples each, bounds from 0.5 LSB brackets) | threshold search by decisions |
 | offset, sigma between parts (estimate) | 2.8 LSB fast, 1.9 fast_cold, 1.3 typical, 0.8 slow | from the sensitivity of latch 1 to each preamplifier mismatch |
-| offset, mean of the ten thresholds | 1.28 LSB rms at typical, 0.85 at slow, 2.72 at fast (20 samples each) | mismatch bench |
-| power, VDD and VREF | 180.0 µW | typical, 10 MS/s; nothing draws static current |
+| offset, mean of the ten thresholds | 1.29 LSB rms at typical, 0.87 at slow, 2.74 at fast (20 samples each) | mismatch bench |
+| power, VDD and VREF | 184.2 µW | typical, 10 MS/s; nothing draws static current |
 
 | SNDR | not yet given | from the model, not built |
 
@@ -58,7 +58,7 @@ the fast corner and 125 C the remaining droop during a conversion is 0.056 LSB. 
 edge the two devices that join each switch gate to its boost network see up to 1.57 V, above VDD
 for about 60 ps, at the fast corner, and 1.61 V at the slow corner against a 1.08 V supply. The
 reference source resistance limits the MSB settling to 1.0 to 1.36 ns, and the plates are within
-0.06 LSB of their settled value when each latch fires. The open items are listed in
+0.13 LSB of their settled value when each latch fires, and within 0.03 LSB at latches 7 to 10. The open items are listed in
 `signoff/pending`.
 
 The offset is shared by all ten latches and set by the preamplifier's input pair, whose minimum
