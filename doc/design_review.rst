@@ -299,7 +299,9 @@ estimated wire loads, and CI is the clean-clone ``make check`` named in the READ
      - the ready is a NAND of A and B with a strong pull-up and one inverter to RDYB: 0.50 ns for
        either sign at slow (sim), latch 10's at 0.78 ns. D is a buffer of P (review of the leaner
        chain, CR-L1). DONE is the enable that ready cell 10 would give an eleventh latch, through a
-       10 µm resistor, and comes 0.5 ns after D0 at slow and 0.26 ns at fast_cold (sim, review).
+       10 µm resistor, and comes 0.73 ns after D0 crosses VDD/2 at slow and 0.39 ns at fast_cold
+       (a copy of the quantizer bench at 0.5 V and +1 mV, schematic; the review's 0.52 and 0.26 ns
+       were with a 4 µm resistor and D on B).
      - ``quantizer`` bench, both signs; DONE against D0 in the review
    * - DR29
      - A conversion costs about 1,000 time points, 89% of the time in 730 PSP evaluations a point,
