@@ -17,7 +17,7 @@ to 4.5 µm square. These changes had a review of their own, whose findings follo
 first cut.
 
 Cases DR16 to DR24 came from a reading of the first cut, its netlists, benches and notes, and DR34
-from a second reading. DR25 to DR33 are in the section after the drawing.
+and DR35 from later readings. DR25 to DR33 are in the section after the drawing.
 
 .. list-table::
    :header-rows: 1
@@ -245,6 +245,13 @@ from a second reading. DR25 to DR33 are in the section after the drawing.
        switches, DAC and preamplifier, gives an HD3 of -107.6 dBc at typical. The model, not
        built yet, must still take this curve rather than a constant Cp.
      - ``topplate_charge`` bench (row topplate_hd3, typical, slow and fast)
+   * - DR35
+     - Third reading. The README and datasheet called staircase and conversion_time met, but the
+       drawn quantizer misses them at slow, and the known limits named only the link devices above
+       1.32 V.
+     - minor
+     - documents corrected
+     - README results table, datasheet
 
 After the drawing
 -----------------

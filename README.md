@@ -46,13 +46,13 @@ quoted only for benches whose circuits and decks have not changed since.
 | row | limit | figure | where | run | status |
 |---|---|---|---|---|---|
 | staircase_typical | 2 LSB | 0.544 LSB | typical | CI | met |
-| staircase | 4 LSB | 0.544 (typical), 0.530 (slow), 0.797 (fast), 0.712 LSB (fast_cold) | every corner | CI | met |
-| conversion_time | 60 ns | 37.7 ns at -40 C, 40.0 ns at 125 C | slow | CI | met |
-| conversion_time_stretch | 40 ns | 39.98 ns at 125 C | slow | CI | met (stretch, gates nothing) |
-| threshold_spread | 2 LSB | 0.45 to 0.91 LSB at each of typical, slow and fast, bounds from brackets of at most 0.5 LSB | typical, slow, fast, 20 samples each | sim | met |
-| sfdr | 66 dB | 72.4 dB (fast, -40 C) to 83.5 dB (slow, -40 C) | typical, slow, fast at -40 and 125 C | CI 8aa4c03 | met |
+| staircase | 4 LSB | 0.544 (typical), 0.530 (slow), 0.797 (fast), 0.712 LSB (fast_cold) | every corner | CI | met on the schematic, not with the drawn quantizer, whose latches 7 to 10 do not decide before CLK rises at slow |
+| conversion_time | 60 ns | 37.7 ns at -40 C, 40.0 ns at 125 C | slow | CI | met on the schematic, not with the drawn quantizer, whose latches 7 to 10 do not decide before CLK rises at slow |
+| conversion_time_stretch | 40 ns | 39.98 ns at 125 C | slow | CI | met on the schematic, not with the drawn quantizer (stretch, gates nothing) |
+| threshold_spread | 2 LSB | 0.45 to 0.91 LSB at each of typical, slow and fast, bounds from brackets of at most 0.5 LSB | typical, slow, fast, 20 samples each | sim | met on the schematic |
+| sfdr | 66 dB | 72.4 dB (fast, -40 C) to 83.5 dB (slow, -40 C) | typical, slow, fast at -40 and 125 C | CI 8aa4c03 | met on the schematic |
 | sndr | 58 dB | none | | the model is not built | open |
-| power | 250 µW | 184.2 µW | typical | CI | met |
+| power | 250 µW | 184.2 µW | typical | CI | met on the schematic |
 | model_agreement | 1 LSB | none | | the model is not built | open |
 
 The sample_hold bench holds the switches, the arrays and stand-ins for the preamplifier's gates and

@@ -27,7 +27,7 @@ the converter's benches still simulate its schematic, and the model is not built
 | parameter | value | condition |
 |---|---|---|
 | sampling edge to DONE | 27.1 ns (slowest of 64 staircase levels) | typical |
-| sampling edge to DONE, input within 0.5 LSB of the MSB threshold | 37.7 ns at -40 C, 40.0 ns at 125 C | slow, 1.08 V |
+| sampling edge to DONE, input within 0.5 LSB of the MSB threshold | 37.7 ns at -40 C, 40.0 ns at 125 C | slow, 1.08 V, schematic, not met with the drawn quantizer, whose latches 7 to 10 do not decide before CLK rises at slow |
 | longest CLK-high time | 4.8 µs | fast, 125 C, boost within 0.2 V of VDD |
 | shortest CLK-low time that recharges the boost capacitor | 4.2 ns (7.2 ns slow, -40 C) | fast, 125 C |
 | START after the switch gate has fallen | 0.37 ns or more | every corner of sample_hold |
@@ -57,8 +57,11 @@ VDD - VREF, so that the off switches leak little into the plate that falls at th
 the fast corner and 125 C the remaining droop during a conversion is 0.056 LSB. At each sampling
 edge the two devices that join each switch gate to its boost network see up to 1.57 V, above VDD
 for about 60 ps, at the fast corner, and 1.61 V at the slow corner against a 1.08 V supply. The
-reference source resistance limits the MSB settling to 1.0 to 1.36 ns, and the plates are within
-0.13 LSB of their settled value when each latch fires, and within 0.03 LSB at latches 7 to 10. The open items are listed in
+long-channel delay inverters of the clock buffer and of the ready cells also overshoot the rails at
+clock edges and take the devices on their outputs above 1.32 V, for longer than those two devices,
+and MPROTECT exceeds 1.32 V at each sampling edge. The reference source resistance limits the MSB
+settling to 1.0 to 1.36 ns, and the plates are within 0.13 LSB of their settled value when each
+latch fires, and within 0.03 LSB at latches 7 to 10. The open items are listed in
 `signoff/pending`.
 
 The offset is shared by all ten latches and set by the preamplifier's input pair, whose minimum
