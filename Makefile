@@ -43,17 +43,16 @@ test: netlists
 	python3 -m pytest -q tests
 
 # signoff runs one bench per core, so each bench runs its own decks one at a time; the
-# configurations run side by side, so the short one does not wait for the long one. The quantizer's
-# runs are held to two at a time, so that the converter's staircases, which set the wall time, are
-# not left with half a core each while it runs. With the converter held to the seven cores that the
-# quantizer left, a clean-clone run still had sample_hold and settling running after 97 minutes.
+# configurations run side by side, so the short one does not wait for the long one. The quantizer
+# takes two cores and the converter the rest, so no more ngspice processes run than there are cores.
 QUANTIZER_JOBS := 2
+CONVERTER_JOBS := $(shell n=$$(( $$(nproc) - $(QUANTIZER_JOBS) )); [ $$n -ge 1 ] && echo $$n || echo 1)
 
 signoff: netlists layout
 	@mkdir -p build
 	@pids=""; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  jobs=""; test $$name = quantizer && jobs="-j $(QUANTIZER_JOBS)"; \
+	  jobs="-j $(CONVERTER_JOBS)"; test $$name = quantizer && jobs="-j $(QUANTIZER_JOBS)"; \
 	  FOYSAR_WORKERS=1 signoff run $$config $$jobs >build/$$name.signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
