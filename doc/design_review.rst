@@ -260,7 +260,7 @@ The drawn quantizer failed at slow and CI grew to 93 to 109 minutes. A reading o
 the layout notes and the benches, runs on scratch copies of the code of commit 8aa4c03 and one
 reviewer of the revised plan gave the cases below. The decision chain was then rebuilt on the
 schematic. Figures named sim are ``signoff sim`` runs of this commit's benches on the schematic with
-estimated wire loads, and CI is the clean-clone ``make check`` named in the README.
+estimated wire loads, and CI is the clean-clone ``make check`` of commit 0e686bd.
 
 .. list-table::
    :header-rows: 1

@@ -34,14 +34,10 @@ kicked below VSS, so they leak little into the plate that falls at the first ste
 
 No figure below comes from an extracted layout or from the model. Each names its run, and every run
 simulates the schematic (leaf cells as xschem netlists with estimated wire loads). `CI` is the
-`make check` of commit 0e686bd in a clean clone with an empty HOME on this 8-core machine, the
-leaner decision chain as it stands. That run did not finish. Its mismatch bench, since withdrawn
-(failure note on the mismatch bench in one session), left 12 of 20 samples unbracketed at slow, and
-the run was stopped after 99 minutes while sample_hold, latch_division and the rest of the
-mismatch samples ran. The benches that had finished keep their figures, and signoff then ran the
-project rows. `sim` is a `signoff sim` run of the committed bench on the circuits of 0e686bd,
-which HEAD keeps; the mismatch figures come from HEAD's bench. `CI 8aa4c03` is the last whole clean-clone run, of the previous chain,
-quoted only for benches whose circuits and decks have not changed since.
+whole `.ci/run` of commit 214ae3a in a clean clone with an empty HOME on this 8-core machine, with
+nothing else running. It took 41 minutes 37 seconds and ended SIGNOFF OPEN on both
+configurations, with every failure listed in `signoff/pending`. `sim` is a `signoff sim` run of the
+quantizer bench on the same circuits.
 
 | row | limit | figure | where | run | status |
 |---|---|---|---|---|---|
@@ -49,32 +45,29 @@ quoted only for benches whose circuits and decks have not changed since.
 | staircase | 4 LSB | 0.544 (typical), 0.530 (slow), 0.797 (fast), 0.712 LSB (fast_cold) | every corner | CI | met on the schematic, not with the drawn quantizer, whose latches 7 to 10 do not decide before CLK rises at slow |
 | conversion_time | 60 ns | 37.7 ns at -40 C, 40.0 ns at 125 C | slow | CI | met on the schematic, not with the drawn quantizer, whose latches 7 to 10 do not decide before CLK rises at slow |
 | conversion_time_stretch | 40 ns | 39.98 ns at 125 C | slow | CI | met on the schematic, not with the drawn quantizer (stretch, gates nothing) |
-| threshold_spread | 2 LSB | 0.45 to 0.91 LSB at each of typical, slow and fast, bounds from brackets of at most 0.5 LSB | typical, slow, fast, 20 samples each | sim | met on the schematic |
-| sfdr | 66 dB | 72.4 dB (fast, -40 C) to 83.5 dB (slow, -40 C) | typical, slow, fast at -40 and 125 C | CI 8aa4c03 | met on the schematic |
+| threshold_spread | 2 LSB | 0.45 to 0.91 LSB at each of typical, slow and fast, bounds from brackets of at most 0.5 LSB | typical, slow, fast, 20 samples each | CI | met on the schematic |
+| sfdr | 66 dB | 72.4 dB (fast, -40 C) to 83.5 dB (slow, -40 C) | typical, slow, fast at -40 and 125 C | CI | met on the schematic |
 | sndr | 58 dB | none | | the model is not built | open |
 | power | 250 µW | 184.2 µW | typical | CI | met on the schematic |
 | model_agreement | 1 LSB | none | | the model is not built | open |
 
-The sample_hold bench holds the switches, the arrays and stand-ins for the preamplifier's gates and
-the quantizer's clock inputs, none of which changed with the decision chain, so its figures are
-those of CI 8aa4c03. The typical staircase has 523.6 codes a volt, a full scale of 1.956 V peak to
-peak, and its slowest conversion takes 27.1 ns (33.4 ns with the previous chain). The full scale is
-1.958, 1.952 and 1.953 V at slow, fast and fast_cold. The thresholds of the mismatch bench come from
+The typical staircase has 523.6 codes a volt, a full scale of 1.956 V peak to peak, and its slowest
+conversion takes 27.1 ns. The full scale is 1.958, 1.952 and 1.953 V at slow, fast and fast_cold. The thresholds of the mismatch bench come from
 decisions (design review, DR16), each bracketed to 0.5 LSB or less with first steps of 0.45 LSB, and
 the spread is bounded from the brackets' outer ends, so the figure can only read high. The mean of the ten thresholds, the untrimmed
-offset, has an rms over the 20 samples of 1.29 LSB at typical, 0.87 at slow and 2.74 at fast (sim).
+offset, has an rms over the 20 samples of 1.29 LSB at typical, 0.87 at slow and 2.74 at fast (CI).
 
 The project's own rows hold the plan's block budgets and the cases of the design review.
 
 | row | limit | figure | where | run | status |
 |---|---|---|---|---|---|
-| preamp_gain_latch1, _latch10 | at least 6 | 32.4 (fast, latch 10) to 103.6 (fast_cold, latch 1) | every corner | CI (fast, fast_cold), sim (typical, slow) | met |
+| preamp_gain_latch1, _latch10 | at least 6 | 32.4 (fast, latch 10) to 103.6 (fast_cold, latch 1) | every corner | CI | met |
 | latch_load_balance | 0.1 fF | 0.0026 fF at most | every corner | CI | met |
 | quantizer_wrong, _missing | 0 | 0 and 0 | every corner | CI | met |
 | reset_residue | 0.1 LSB | 0.050 LSB | fast | CI | met |
-| latch_offset_division | at least 19 | at least 51 (the shift stayed within the 0.1 LSB bisection) | fast | sim | met |
-| settle_error | 0.25 LSB | 0.047 (typical), 0.077 (slow), 0.058 (fast), 0.125 LSB (fast_cold) | every corner | sim | met |
-| settle_error_late | 0.04 LSB | 0.019 (typical), 0.029 (slow), 0.013 (fast), 0.025 LSB (fast_cold) | every corner | sim | met |
+| latch_offset_division | at least 19 | at least 51 (the shift stayed within the 0.1 LSB bisection) | fast | CI | met |
+| settle_error | 0.25 LSB | 0.047 (typical), 0.077 (slow), 0.058 (fast), 0.125 LSB (fast_cold) | every corner | CI | met |
+| settle_error_late | 0.04 LSB | 0.019 (typical), 0.029 (slow), 0.013 (fast), 0.025 LSB (fast_cold) | every corner | CI | met |
 | driver_settling | 0.6 ns | 1.00 to 1.36 ns | every corner | CI | open |
 | hold_droop | 0.1 LSB | 0.082 LSB | fast | CI | met |
 | topplate_hd3 | -72 dBc | -104.6 dBc (slow) at worst | typical, slow, fast | CI | met |
@@ -82,9 +75,7 @@ The project's own rows hold the plan's block budgets and the cases of the design
 | switch_ron | 30 Ω | 18.7 Ω | fast | CI | met |
 | switch_stress | 1.32 V | 1.573 V for about 60 ps | fast | CI | open |
 
-The settling rows were run by `signoff sim` on the committed state, because the CI run's settling
-benches were stopped with it. The latch inputs are now 2/0.5 µm, so the offset division must be
-19, not 13.
+The latch inputs are 2/0.5 µm, so the offset division must be 19, not 13.
 
 The settle_error row reads the settling bench, three conversions with large early steps at RELTOL
 1e-4. Read from the staircase at RELTOL 1e-3 it had been 0.342 LSB at typical, because the plates'
@@ -173,31 +164,27 @@ benches run their decks on every core when run alone and one at a time under `ma
 A conversion of the whole converter takes about 890 to 960 time points at RELTOL 1e-3 (CI, 894 at
 typical, 915 at slow, 891 at fast and 959 at fast_cold, stalled runs included), against 976 to 1,484
 with the previous chain, with 583 PSP 103 transistors evaluated at every point instead of 703. The
-figures below are from CI unless marked sim.
+figures below are from CI. Where a bench prints its CPU time the table gives it, and otherwise the
+minutes from the run's first file to its last, each run being one ngspice process on a core of its
+own.
 
-| bench | runs in `make check` | CPU-minutes of one run |
+| bench | runs in `make check` | minutes of one run |
 |---|---|---|
-| staircase (four decks, one at a time) | 5 | 37.6 (fast) to 46.2 (slow), 48.7 to 73.8 before |
-| mismatch (one converter conversion, then 2 or 3 harness rounds) | 60 | 1.9 to 5.2 (sim), 173 for the 60 samples |
-| conversion (one first decision a round, then 3 conversions) | 2 | 10.2 (-40 C) and 6.3 (125 C) |
-| latch_division | 1 | 11.6 (sim) |
-| settling (four conversions at RELTOL 1e-4) | 4 | about 5.5 to 6 minutes of analysis (sim) |
-| sample_hold (RELTOL 1e-5, full amplitude) | 6 | about 6 (sim, typical, previous chain) |
-| quantizer, boost_hold and the other block benches | 4 each, or 1 to 3 | under 6 each |
+| staircase (four decks, one at a time) | 5 | 17.0 (fast) to 21.1 (slow), CPU |
+| mismatch (one converter conversion, then 2 or 3 harness rounds) | 60 | 0.8 to 2.9, CPU, 80 for the 60 samples |
+| conversion (one first decision a round, then 3 conversions) | 2 | 4.9 (-40 C) and 2.5 (125 C), CPU |
+| latch_division | 1 | 5.1, CPU |
+| settling (four conversions at RELTOL 1e-4) | 4 | 2.0 to 2.4 |
+| sample_hold (RELTOL 1e-5, full amplitude) | 6 | 3.3 to 4.5 |
+| quantizer, boost_hold and the other block benches | 4 each, or 1 to 3 | under 7 each |
 
-Under `make check` the two configurations run side by side, `signoff/foysar.toml` with one bench per
-core and `signoff/quantizer.toml` with two runs at a time, so at most ten ngspice processes share the
-8 cores. No whole clean-clone `make check` of the committed state has been run. The clean-clone run
-of commit 0e686bd was stopped after 99 minutes, because its mismatch bench (since withdrawn) spent up
-to 14 rounds on each unbracketed slow sample. In its first 45 minutes up to three study runs of
-another worktree shared the cores with it. Its staircases took 165 CPU-minutes in all at the four
-corners against 233 in the clean-clone run of commit 8aa4c03, whose whole `make check` took 95
-minutes. The 65 minutes aimed at is not shown. The benches' own figures add up to about 540
-CPU-minutes (five staircases about 210, sixty mismatch samples 173, the rest about 150),
-which take at least 68 minutes on 8 cores.
+Under `make check` the two configurations run side by side, `signoff/quantizer.toml` with two runs
+at a time and `signoff/foysar.toml` on the remaining cores, so no more ngspice processes run than
+there are cores (at most 8 in CI, counted every 2 seconds). The whole `.ci/run` took 41 minutes 37
+seconds.
 
 Converter decks stall now and then with 'Timestep too small ... trouble with node "vref"' (12 of
-the staircase decks and 3 conversion decks in the run of 0e686bd). The cause is Newton divergence
+the staircase decks and 3 conversion decks in CI). The cause is Newton divergence
 inside PSP 103, which has no voltage limiting, retried by ngspice from the NaN iterate (design
 review, DR30, and the failure note on the stall at VREF). A stalled staircase deck keeps the
 conversions it finished and converts only the rest in a new deck. Any other deck that stalls is run
