@@ -181,7 +181,8 @@ own.
 Under `make check` the two configurations run side by side, `signoff/quantizer.toml` with two runs
 at a time and `signoff/foysar.toml` on the remaining cores, so no more ngspice processes run than
 there are cores (at most 8 in CI, counted every 2 seconds). The whole `.ci/run` took 41 minutes 37
-seconds.
+seconds. The same run of commit 1a748d8, which changed only documents and `signoff/pending`, took
+45 minutes 16 seconds, with at most 8 ngspice processes and the same figures in every row.
 
 Converter decks stall now and then with 'Timestep too small ... trouble with node "vref"' (12 of
 the staircase decks and 3 conversion decks in CI). The cause is Newton divergence
