@@ -15,21 +15,22 @@ all: netlists
 setup:
 	bash tools/setup.sh
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/quantizer.spice
 
 layout: build/layout/quantizer.gds
 
 # Magic leaves EXTBlock out of the rppd, so it is added to the GDS afterwards
-build/layout/quantizer.gds: layout/quantizer.tcl layout/extblock.py
+build/layout/quantizer.gds: $(wildcard layout/*.tcl) layout/extblock.py
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/quantizer.tcl </dev/null >build/layout/magic.log 2>&1 \
 	|| { tail -20 build/layout/magic.log; exit 1; }
 	@grep -q '^quantizer:' build/layout/magic.log || { grep -i -A5 error build/layout/magic.log; exit 1; }
 	$${PYTHON_EXE:-python3} layout/extblock.py $@
 
-# doc/quantizer_layout.png: the preamplifier, latch 1 and ready cell 1
+# doc/quantizer_layout.png: the whole quantizer; doc/quantizer_slice.png: the preamplifier, latch 1 and ready cell 1
 layout-plot: build/layout/quantizer.gds
-	$${PYTHON_EXE:-python3} tools/plot_layout.py $< doc/quantizer_layout.png --width 900 --height 1000 --window -1 -23 86 74
+	$${PYTHON_EXE:-python3} tools/plot_layout.py $< doc/quantizer_layout.png --width 1600 --height 260
+	$${PYTHON_EXE:-python3} tools/plot_layout.py $< doc/quantizer_slice.png --width 800 --height 700 --window -0.5 -0.5 40 37
 
 # xschem writes the top level as a commented subckt with a closing .end; the benches need a plain subckt
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc
@@ -38,6 +39,11 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@test -s build/netlist/$*.raw.spice || { cat build/netlist/$*.log; exit 1; }
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/$*.raw.spice >$@
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
+
+# the quantizer's schematic for LVS and extraction: its SPICE level and the leaf cells below it
+build/netlist/quantizer.spice: spice/quantizer.spice build/netlist/preamp.spice build/netlist/latch.spice build/netlist/ready.spice
+	sed -e '/^\.include/d' $< >$@
+	cat $(filter build/%,$^) >>$@
 
 test: netlists
 	python3 -m pytest -q tests

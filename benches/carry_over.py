@@ -16,18 +16,18 @@ from tools import search, waveform  # noqa: E402
 
 BRACKETS_LSB = {"after_one": (248.5, 252.5), "after_zero": (-252.5, -248.5)}
 RESOLUTION_LSB = 0.02
-SAVES = ("v(xadc.xq.xp)", "v(xadc.xq.xn)", "v(xadc.xq.xpre.pre)")
 
 
 def latch2_decisions(corner, name, levels, first):
     """Latch 2's decision and the residue before it, for each level, in one deck per worker."""
+    pre = f"v({run.quantizer_node(corner, 'xpre', 'pre')})"
     count = max(1, min(run.workers(), len(levels)))
     groups = [levels[index::count] for index in range(count)]
     decks = []
     for index, group in enumerate(groups):
         path = corner.folder / name / f"deck{index}" / "conversions.sp"
         text = run.converter_deck(corner, [0.0] + group, path.with_name("waves.txt"), f"latch 2 decisions {index}",
-                                  extra_save=SAVES)
+                                  extra_save=("v(xadc.xq.xp)", "v(xadc.xq.xn)", pre))
         decks.append((path, text))
     run.run_decks(decks)
 
@@ -42,7 +42,7 @@ def latch2_decisions(corner, name, levels, first):
             if (code >> 9) != first:
                 raise BenchError(f"the first decision at {level / run.LSB:+.3f} lsb was {code >> 9}, not {first}")
             answers[level] = (code >> 8) & 1
-            ends = waveform.crossings(waves.time, waves["v(xadc.xq.xpre.pre)"], corner.vdd / 2, "fall",
+            ends = waveform.crossings(waves.time, waves[pre], corner.vdd / 2, "fall",
                                       run.sample_time(period), run.rise_time(period + 1))
             if len(ends) < 2:
                 raise BenchError(f"no reset before latch 2 in period {period} of {path}")

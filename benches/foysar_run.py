@@ -1,6 +1,7 @@
 """Converter runs for the command benches: decks, parallel ngspice jobs and code reading."""
 
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -67,6 +68,14 @@ class Corner:
             )
         except KeyError as missing:
             raise BenchError(f"{missing} is not set: run this bench through signoff") from None
+
+
+def quantizer_node(corner, instance, node):
+    """Name of a node inside one of the quantizer's cells, below the converter instance xadc. The
+    extracted quantizer is flat and names it instance_node; the schematic keeps the cells as
+    subcircuits and names it instance.node."""
+    hierarchical = re.search(r"^\.subckt preamp ", corner.netlist.read_text(), flags=re.MULTILINE | re.IGNORECASE)
+    return f"xadc.xq.{instance}.{node}" if hierarchical else f"xadc.xq.{instance}_{node}"
 
 
 def rise_time(period):

@@ -1,6 +1,4 @@
 latch load on the preamplifier outputs when reset and after either decision
-.include spice/wires/latch.spice
-.include spice/wires/ready.spice
 
 * supplies
 vvdd vdd 0 pwl(0 0 1n {vdd})
@@ -23,10 +21,8 @@ rxp xp_src xp 100
 rxn xn_src xn 100
 
 xl xp xn en p n d rdy rdyb idle vdd 0 latch
-xl_w p n d rdyb 0 latch_wires
 xrd rdy rc 0 rppd w=0.5e-6 l=25e-6 m=1 b=0
 xr rc rst rdyb enout enout idle vdd 0 ready
-xr_w enout idle 0 ready_wires
 xdp p bp vref 0 driver
 xdn n bn vref 0 driver
 xbp bp 0 cap_cmim w=8e-6 l=8e-6 m=1

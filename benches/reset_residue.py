@@ -13,7 +13,6 @@ sys.path.insert(0, str(run.ROOT))
 from tools import offset, waveform  # noqa: E402
 
 LEVELS_LSB = (0.0, 0.3, -0.3, 100.3, -200.7)
-SAVES = ("v(xadc.xq.xp)", "v(xadc.xq.xn)", "v(xadc.xq.xpre.pre)")
 
 # the residue is input-referred through the integrating gain before the cross pair engages, taken as
 # 4, the lowest the pair reached alone at the fast corner; direct decisions of latch 2 give 4.4
@@ -24,14 +23,16 @@ def main():
     corner = run.Corner.from_environment()
     path = corner.folder / "residue" / "residue.sp"
     levels = [level * run.LSB for level in LEVELS_LSB]
-    text = run.converter_deck(corner, levels, path.with_name("waves.txt"), "reset residue", extra_save=SAVES)
+    pre = f"v({run.quantizer_node(corner, 'xpre', 'pre')})"
+    saves = ("v(xadc.xq.xp)", "v(xadc.xq.xn)", pre)
+    text = run.converter_deck(corner, levels, path.with_name("waves.txt"), "reset residue", extra_save=saves)
     run.run_decks([(path, text)])
     waves = waveform.read(path.with_name("waves.txt"))
 
     residues = []
     for period in range(1, len(levels)):
         start, stop = run.sample_time(period), run.rise_time(period + 1)
-        ends = waveform.crossings(waves.time, waves["v(xadc.xq.xpre.pre)"], corner.vdd / 2, "fall", start, stop)
+        ends = waveform.crossings(waves.time, waves[pre], corner.vdd / 2, "fall", start, stop)
         if len(ends) != 10:
             raise BenchError(f"period {period}: {len(ends)} integrations, expected 10")
         difference = waves["v(xadc.xq.xp)"] - waves["v(xadc.xq.xn)"]

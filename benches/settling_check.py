@@ -16,16 +16,19 @@ from quantizer_decisions import subckt
 sys.path.insert(0, str(run.ROOT))
 from tools import settling, waveform  # noqa: E402
 
-STRETCHED_CAP = "w=6.75e-6 l=6.75e-6"
+# the delay capacitor's sides are stretched by this factor, 2.25 times its area
+STRETCH = 1.5
 
 
 def stretched(corner):
     """foysar_slow: foysar whose ready cells have a delay capacitor of 2.25 times the area, which
     still lets a typical conversion finish before CLK rises."""
     ready = subckt(corner.netlist.read_text(), "ready")
-    ready, count = re.subn(r"^(XCD RC VSS cap_cmim) w=\S+ l=\S+", rf"\1 {STRETCHED_CAP}", ready, flags=re.MULTILINE)
-    if count != 1:
+    found = re.findall(r"^XCD RC VSS cap_cmim w=(\S+) l=(\S+)", ready, flags=re.MULTILINE)
+    if len(found) != 1:
         raise BenchError("the ready cell has no single delay capacitor XCD")
+    width, length = (STRETCH * float(value.replace("u", "e-6")) for value in found[0])
+    ready = re.sub(r"^(XCD RC VSS cap_cmim) w=\S+ l=\S+", rf"\1 w={width:.3e} l={length:.3e}", ready, flags=re.MULTILINE)
     quantizer = subckt((run.ROOT / "spice" / "quantizer.spice").read_text(), "quantizer")
     converter = subckt((run.ROOT / "spice" / "foysar.spice").read_text(), "foysar")
     return "\n".join([

@@ -14,72 +14,47 @@
 + D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE VDD VSS
 
 xpre TOPP TOPN START IDLE XP XN VDD VSS preamp
-xpre_w TOPP TOPN START IDLE XP XN VSS preamp_wires
 
 xl1 XP XN START P1 N1 D9 RDY1 RDYB1 IDLE VDD VSS latch
-xl1_w P1 N1 D9 RDYB1 VSS latch_wires
 xrd1 RDY1 RC1 VSS rppd w=0.5e-6 l=50e-6 m=1 b=0
 xr1 RC1 RST RDYB1 EN2 EN2 IDLE VDD VSS ready
-xr1_w EN2 IDLE VSS ready_wires
 
 xl2 XP XN EN2 P2 N2 D8 RDY2 RDYB2 IDLE VDD VSS latch
-xl2_w P2 N2 D8 RDYB2 VSS latch_wires
 xrd2 RDY2 RC2 VSS rppd w=0.5e-6 l=45e-6 m=1 b=0
 xr2 RC2 RST RDYB2 EN3 EN3 IDLE VDD VSS ready
-xr2_w EN3 IDLE VSS ready_wires
 
 xl3 XP XN EN3 P3 N3 D7 RDY3 RDYB3 IDLE VDD VSS latch
-xl3_w P3 N3 D7 RDYB3 VSS latch_wires
 xrd3 RDY3 RC3 VSS rppd w=0.5e-6 l=45e-6 m=1 b=0
 xr3 RC3 RST RDYB3 EN4 EN4 IDLE VDD VSS ready
-xr3_w EN4 IDLE VSS ready_wires
 
 xl4 XP XN EN4 P4 N4 D6 RDY4 RDYB4 IDLE VDD VSS latch
-xl4_w P4 N4 D6 RDYB4 VSS latch_wires
 xrd4 RDY4 RC4 VSS rppd w=0.5e-6 l=45e-6 m=1 b=0
 xr4 RC4 RST RDYB4 EN5 EN5 IDLE VDD VSS ready
-xr4_w EN5 IDLE VSS ready_wires
 
 xl5 XP XN EN5 P5 N5 D5 RDY5 RDYB5 IDLE VDD VSS latch
-xl5_w P5 N5 D5 RDYB5 VSS latch_wires
-xrd5 RDY5 RC5 VSS rppd w=0.5e-6 l=38e-6 m=1 b=0
+xrd5 RDY5 RC5 VSS rppd w=0.5e-6 l=42e-6 m=1 b=0
 xr5 RC5 RST RDYB5 EN6 EN6 IDLE VDD VSS ready
-xr5_w EN6 IDLE VSS ready_wires
 
 xl6 XP XN EN6 P6 N6 D4 RDY6 RDYB6 IDLE VDD VSS latch
-xl6_w P6 N6 D4 RDYB6 VSS latch_wires
-xrd6 RDY6 RC6 VSS rppd w=0.5e-6 l=38e-6 m=1 b=0
+xrd6 RDY6 RC6 VSS rppd w=0.5e-6 l=42e-6 m=1 b=0
 xr6 RC6 RST RDYB6 EN7 EN7 IDLE VDD VSS ready
-xr6_w EN7 IDLE VSS ready_wires
 
 xl7 XP XN EN7 P7 N7 D3 RDY7 RDYB7 IDLE VDD VSS latch
-xl7_w P7 N7 D3 RDYB7 VSS latch_wires
-xrd7 RDY7 RC7 VSS rppd w=0.5e-6 l=38e-6 m=1 b=0
+xrd7 RDY7 RC7 VSS rppd w=0.5e-6 l=42e-6 m=1 b=0
 xr7 RC7 RST RDYB7 EN8 EN8 IDLE VDD VSS ready
-xr7_w EN8 IDLE VSS ready_wires
 
 xl8 XP XN EN8 P8 N8 D2 RDY8 RDYB8 IDLE VDD VSS latch
-xl8_w P8 N8 D2 RDYB8 VSS latch_wires
-xrd8 RDY8 RC8 VSS rppd w=0.5e-6 l=38e-6 m=1 b=0
+xrd8 RDY8 RC8 VSS rppd w=0.5e-6 l=42e-6 m=1 b=0
 xr8 RC8 RST RDYB8 EN9 EN9 IDLE VDD VSS ready
-xr8_w EN9 IDLE VSS ready_wires
 
 xl9 XP XN EN9 P9 N9 D1 RDY9 RDYB9 IDLE VDD VSS latch
-xl9_w P9 N9 D1 RDYB9 VSS latch_wires
-xrd9 RDY9 RC9 VSS rppd w=0.5e-6 l=38e-6 m=1 b=0
+xrd9 RDY9 RC9 VSS rppd w=0.5e-6 l=42e-6 m=1 b=0
 xr9 RC9 RST RDYB9 EN10 EN10 IDLE VDD VSS ready
-xr9_w EN10 IDLE VSS ready_wires
 
 * latch 10 drives no bit, so its delay only lets D0 settle before DONE, and its pull-up keeps the
 * preamplifier in reset until the next track phase
 xl10 XP XN EN10 P10 N10 D0 RDY10 RDYB10 IDLE VDD VSS latch
-xl10_w P10 N10 D0 RDYB10 VSS latch_wires
 xrd10 RDY10 RC10 VSS rppd w=0.5e-6 l=10e-6 m=1 b=0
 xr10 RC10 RST RDYB10 VSS DONE IDLE VDD VSS ready
-xr10_w DONE IDLE VSS ready_wires
 
 .ends
-
-.include spice/wires/preamp.spice
-.include spice/wires/latch.spice
-.include spice/wires/ready.spice

@@ -1,135 +1,122 @@
 # Quantizer layout
 
-The quantizer (preamplifier, ten latches and ten ready cells) is drawn by one Magic Tcl script,
-layout/quantizer.tcl, from the kit's device generators. The DAC drivers and the rest of the
-converter stay schematic. `make layout` runs the script in batch and writes
-build/layout/quantizer.gds, and `make layout-plot` draws doc/quantizer_layout.png from it.
+The quantizer (preamplifier, ten latches and ten ready cells with their delay resistors) is drawn
+by hand in Magic from the kit's device generators. Each cell is a Tcl procedure that places its
+devices and draws its wires at explicit coordinates: layout/preamp.tcl, layout/latch.tcl and
+layout/ready.tcl, with the shared drawing procedures in layout/common.tcl. layout/quantizer.tcl
+places the cells, draws the buses and labels the ports. `make layout` runs it in batch and writes
+build/layout/quantizer.gds, and `make layout-plot` draws the two pictures below from it. The DAC
+drivers and the rest of the converter stay schematic.
 
-![preamplifier, latch 1 and ready cell 1](quantizer_layout.png)
+![the whole quantizer](quantizer_layout.png)
 
-The drawing is that of the previous decision chain (latch of 39 devices, ready cell of 16 with its
-own resistor). Its schematic is kept as layout/quantizer_drawn.spice, against which LVS and the
-extraction run in `signoff/quantizer.toml`. The converter now uses a leaner chain (latch of 36
-devices, ready cell of 7 with a resistor per bit in the quantizer), which is not drawn yet, so the
-converter benches simulate its schematic.
+![preamplifier, latch 1 and ready cell 1](quantizer_slice.png)
 
 ## Floorplan
 
-The cells stand in one row on a common baseline: the preamplifier, then latch k and ready cell k
-side by side for k from 1 to 10. The Metal5 buses run in a band below the cells, clear of their
-wiring, and the cells' port trunks come down to them through Via4.
+The preamplifier stands at the left end. Latch k and ready cell k follow as one slice, and the ten
+slices abut left to right, so that the enable of latch k+1 leaves ready cell k at its right edge and
+enters latch k+1 at its left edge. Every latch and ready cell is 24.0 µm tall, with the VSS rail and
+its substrate tap along the bottom, the VDD rail and its n-tap along the top, and one n-well over
+the upper half (y from 12.0 µm) that runs from edge to edge, so the rails and wells of neighbours
+join by abutment.
 
-| cell | copies | size (µm) | rows, from the bottom |
-|---|---|---|---|
-| preamp | 1 | 24.7 × 72.8 | NMOS (resets, cross pair, equaliser, IDLE buffer), PMOS (tail, START and IDLE buffer), two PMOS rows of the input pair |
-| latch | 10 | 34.7 × 44.3 | NMOS core with its gates facing down (hold switches, switches, input pair, tail), NMOS output and ready logic around the hold pair, PMOS core, PMOS output and ready logic |
-| ready | 10 | 23.6 × 30.9 | NMOS, PMOS, delay resistor and capacitor |
-| quantizer | 1 | 625.2 × 94.2 | all of the above, and the bus band |
-
-The sizes are those drawn with the 4.5 µm delay capacitor and the 4 µm equaliser. The quantizer
-covers 58,884 µm², of which the bus band below the cells takes about 14,000 µm².
-
-## Wiring
-
-Every cell is built from rows of generated devices, each with its own guard ring. NMOS gates face up
-and PMOS gates face down, except in the latch's lower row, whose gates face down towards the buses.
-Each row has a channel of Metal3 tracks below and above it. Metal2 stubs take each drain, source,
-gate and bulk rail to a track of its net, and Metal4 trunks join the tracks of one net across
-channels. A trunk stands over the middle of its net's stubs, wherever no other trunk runs at the
-same height, and a port's trunk continues down to its bus. Tracks whose extents do not overlap share
-a channel row.
-
-| item | latch and preamplifier | ready cell |
+| cell | copies | size (µm) |
 |---|---|---|
-| track pitch | 0.75 µm | 0.9 µm |
-| trunk pitch | 1.0 µm | 1.2 µm |
+| preamp | 1 | 14.5 × 35.9 |
+| latch | 10 | 14.55 × 24.0 |
+| ready_50, ready_45, ready_38, ready_10 | 1, 3, 5, 1 | 8.2 × 24.0 |
+| quantizer | 1 | 244.4 × 35.9, 8,774 µm² |
 
-The ready cell's pitches are wider because its delay nodes R2 and RC are the most sensitive to
-wiring in the whole quantizer (see the failure note on the wiring load). In the latch, the devices
-of node A stand left of those of node B in every row, with the hold pair XMH1 and XMH2 and the
-cross pair XMX1 and XMX2 in the middle, so that A and B stay short. In the ready cell the first
-delay stage stands under the resistor's start and the later stages under its end and the
+The ready cells differ only in their delay resistor (50, 45, 38 and 10 µm of rppd), and ready_10
+ties its NEXT input to VSS and gives DONE. Edge connections are Metal2 stubs that end exactly on
+the cell edge: EN at y = 9.0 µm, RDY at 10.0 µm and RDYB at 11.0 µm.
+
+## Buses
+
+The global nets run on Metal4 across the bottom of every cell, and each cell reaches them through
+a Via3 landing centred on the bus. Metal4 and above belong to the assembly, except the ready cell's
 capacitor.
 
-| layer | use |
+| net | y (µm) | width (µm) | runs over |
+|---|---|---|---|
+| VSS | 0.3 | 0.4 | the whole row |
+| XP | 1.4 | 0.4 | preamplifier to latch 10 |
+| VSS shield | 2.5 | 0.4 | as XP |
+| XN | 3.6 | 0.4 | as XP |
+| VSS shield | 4.7 | 0.4 | as XP |
+| IDLE | 5.8 | 0.4 | the whole row |
+| RST | 6.9 | 0.4 | latch 1 to ready cell 10 |
+| VDD | 23.7 | 0.4 | the whole row |
+
+The two shields are tied to the VSS bus by Metal5 straps at the left end and in the middle of every
+latch, so XP and XN each have VSS on both sides over their whole length. START crosses the 2 µm
+gap between the preamplifier and latch 1 on Metal2.
+
+## Cells
+
+**Preamplifier.** The input pair is a two-by-two common centroid of 30 µm units (three fingers of
+10 µm): A B in the lower row and B A in the upper row, with a shorted dummy at both ends of both
+rows. Every unit faces its source strips towards the centre line, on which XP, TAIL and XN run as
+three Metal2 lines. The strips of the pair carry contacts over the middle 4 µm of each finger only
+and no Metal2, because full strips beside TAIL put 34 fF on each of XP and XN. The cross pair is
+interleaved A B B A in 6 µm fingers, the resets and the equaliser (two 2 µm halves) stand in mirror
+positions, and the tail device sits on the centre line above the pair. Two extra n-taps between
+the input rows keep every p+ active area within 20 µm of a tie (rule LU.a).
+
+**Latch.** The seven matched pairs (input pair, switches, precharge, cross pairs and hold pair)
+stand symmetric about one centre line, with A, B, DA and DB crossing straight from the NMOS row to
+the PMOS row on Metal1. The output inverters, the D buffer and the ready NAND and inverter stand as
+columns across the well edge with one poly gate each. The tail is drawn as XMT2 in two halves
+around XMT1. RDYB has a second Metal2 track beside DB to match the one beside DA.
+
+**Ready cell.** The delay resistor is straight rppd segments of one length in series, joined on
+Metal1 (6 × 8.335, 6 × 7.5, 6 × 6.335 and 2 × 5.0 µm), with both ends at the top beside the RDY
+stub and the RC node. The capacitor sits over the PMOS row, and its top plate drops through a via
+just below the bottom plate straight onto RC.
+
+## Extracted wiring
+
+Wiring capacitance of each net, coupling included, summed from the extracted netlist that
+`signoff extract signoff/quantizer.toml quantizer` writes (Magic, capacitance only). Every latch
+and every ready cell of one length gives the same figures within 0.02 fF.
+
+| net | fF | net | fF |
+|---|---|---|---|
+| XP | 63.0 | XN | 62.5 |
+| IDLE | 64.7 | RST | 32.5 |
+| A, B (each latch) | 3.77, 3.66 | DA, DB | 2.04, 1.87 |
+| S | 4.97 | other latch nodes (T, H, F, Y, DX, K) | 0.33 to 1.69 |
+| RDY | 6.3 | RDYB | 10.1 |
+| EN2 to EN10 | 8.8 | RC | 3.4 |
+| ENB, U | 1.0 | preamplifier TAIL, PRE | 14.4, 10.6 |
+
+XP and XN are within 0.54 fF of each other but above the 40 fF aimed at. Of each, 13.6 fF are in
+the preamplifier, 1.07 fF in each latch and the rest on the 229 µm bus between its shields.
+Thinner buses or one shield fewer lowered them to 48 to 56 fF but pulled them 2.1 fF apart. Of RC's
+3.4 fF, about 1.3 fF is the kit's capacitor cell itself (its top plate to substrate and to the
+bottom plate), which Magic counts beside the capacitor device.
+
+## Matching and checks
+
+The input pair's common centroid, the mirrored latch pairs and the equal XP and XN buses are what
+the quantizer's offset budget assumes. The planted fault of the quantizer configuration moves the
+gate of one unit of XMP1 from TOPP to TOPN, and LVS must fail on it.
+
+| check | result |
 |---|---|
-| Metal1 | device contacts, and the bulk rail along the guard rings of each row |
-| Metal2 | vertical stubs from the devices into the channels, resistor links |
-| Metal3 | horizontal tracks in the channels |
-| Metal4 | vertical trunks, one per net and cell, and the capacitor's drops |
-| Metal5 | buses and pins of the assembly, and the capacitor's bottom plate |
-| TopMetal1 | the capacitor's top plate and its lead to Via4 |
-
-The buses, from the cells down, are IDLE, the enable chain on two levels, RDYB1 to RDYB10, RST,
-VDD and the pins, 1.2 µm apart, then VSS, XN, VSS, XP and VSS, 3 µm apart. The enable chain (START,
-EN2 to EN10) takes its two levels in turn, since each link overlaps the next one inside its ready
-cell. Every port is labelled on Metal5 in the top cell. The bench's probes XP, XN, IDLE, EN2 to EN10
-and RDYB1 to RDYB10 are labelled there too.
-
-## Matching
-
-The input pair XMP1 and XMP2 is a two-by-two common centroid of 30 µm units (three fingers of
-10 µm), A B in one row and B A in the row above, with a shorted 10 µm dummy at each end of both
-rows. The cross pair XMC1 and XMC2 is interleaved A B B A in 6 µm units. Each latch's input pair
-XMI1 and XMI2 is interleaved A B B A in 1 µm units.
-
-XP and XN run between VSS shields on Metal5 and meet the preamplifier and every latch at a pair of
-trunks 2 µm apart, so both buses have equal length and equal neighbours. The XN trunk runs on past
-its own bus to the depth of the XP bus, so that both trunks have the same length. Inside the
-preamplifier and each latch the two trunks have equal length over the middle of their devices,
-with no other trunk within 3 µm, and in every channel the two nets' tracks have equal extent
-between three VSS shield tracks. On the extracted netlist XP carries 136.7 fF of wiring and XN
-139.5 fF. Wider bus spacing or wider pitches lowered both but pulled them 4 to 8 fF apart, and an
-imbalance of 6.8 fF once flipped every decision.
+| DRC, kit deck | 0 errors |
+| LVS against build/netlist/quantizer.spice | match |
+| area | 8,774 µm² (row quantizer_area, at most 15,000) |
+| planted fault (unit of XMP1 on TOPN) | caught by LVS |
 
 ## Kit workarounds
 
 | item | reason |
 |---|---|
-| every MOS device is generated with set_y_to_guard 0.55 | with one gate contact the guard ring's pSD comes within 0.3 µm of the gate |
-| devices under 0.7 µm wide or with l of 0.5 µm or more are generated without vias, and the script adds Via1 beside their contacts | the generator's vias there break the Metal1 and Metal2 spacing rules |
-| the 100 µm rppd is ten straight 10 µm segments in series | the generator's snake fails the Rppd rules at its last bend |
+| devices are generated with guard 0, and every cell draws its own tap strips | one tap per row of a cell rather than a guard ring per device |
+| landings carry 0.4 µm pads on Metal3 and Metal4 around the Via3 | a bare via fails the Metal4 minimum area until the bus covers it |
+| rppd is generated with vias 0 and joined on Metal1 | the generator's Metal2 pads at the resistor ends fail the Metal2 minimum area |
+| rppd is drawn as straight segments | the generator's snake fails the Rppd rules at its last bend |
 | layout/extblock.py adds EXTBlock (111/0) over each group of rppd segments | Magic does not write it |
-| the capacitor's top plate is led out on TopMetal1 to a Via5 and Via4 stack | its bottom plate covers the Metal5 under it |
-
-The ten rppd segments are extracted as ten devices, each with its own contact resistance, where the
-schematic has one. LVS merges them.
-
-## Equaliser and delay capacitor
-
-The preamplifier carries the NMOS equaliser XMEQ between XP and XN, gate on PRE, w=4 µm and
-l=0.13 µm, and each ready cell's delay capacitor is 4.5 µm square. Both sizes are set once at the
-top of the script and must follow the schematics.
-
-## Sign-off
-
-signoff/quantizer.toml signs the quantizer off alone, on the corners of the converter. Its schematic,
-build/netlist/quantizer.spice, is made by `make netlists` from spice/quantizer.spice without the
-estimated wire loads, followed by the preamplifier, latch and ready netlists. The bench's DAC drivers
-come in as a SPICE include, so they stay schematic.
-
-| check | result |
-|---|---|
-| DRC, kit deck | 0 errors |
-| LVS | match |
-| area | 58,884 µm² |
-| planted fault (centroid strap crossed to TOPN) | caught by LVS |
-
-The quantizer bench on the extracted netlist, 40 decisions a corner, in the sign-off run
-`signoff run signoff/quantizer.toml` of commit 96f9659. The clean-clone `make check` of commit
-37679e2 gave the same counts and VDD powers at every corner.
-
-| corner | wrong | missing | first decision | last decision, +1 mV at 0.5 V | VDD power |
-|---|---|---|---|---|---|
-| typical | 0 | 0 | 3.26 ns | 58.7 ns | 199 µW |
-| slow | 8 | 10 | 6.60 ns | latch 6 at 62.2 ns | 136 µW |
-| fast | 0 | 0 | 2.61 ns | 46.3 ns | 279 µW |
-| fast_cold | 0 | 0 | 1.96 ns | 39.1 ns | 240 µW |
-
-On the schematic at typical the same bench decides first at 1.81 ns and last at 32.8 ns with 110 µW.
-The drawn wiring still makes each decision step about 1.8 times the schematic's at typical (6.2 ns
-against 3.4 ns) and about 1.9 times at slow (11.1 ns at 0.5 V), so at slow only latches 1 to 6
-decide within the 69 ns window at 0.5 V common mode, and latches 1 to 9 at 0.03 V. The failure note
-on the wiring load gives the attempts and what each net costs. At slow the schematic itself leaves
-only about 1.2 ns a step for wiring, so the slow corner needs a cell style with far less wiring than
-rows of generated devices with their own guard rings.
+| the ready cell's XMD2P is two 1 µm fingers | one 2 µm finger beside XMD1P breaks the poly-to-diffusion spacing (Gat.d) |
