@@ -91,7 +91,7 @@ proc draw_latch {} {
     set xc 6.25
     set W 14.55
 
-    # ---------------- frame: well, rails, taps, edge stubs
+    # frame: well, rails, taps, edge stubs
     rect nwell 0 12.0 $W 24.4
     lt_m1 0 0 $W 0.6
     rect psd 0.3 0.1 [expr {$W - 0.3}] 0.5
@@ -106,7 +106,7 @@ proc draw_latch {} {
     set tRB [expr {$xc - 2.55}]
     set tRDY [expr {$xc + 7.14}]
 
-    # ---------------- N1 row
+    # N1 row
     lt_nm XMS1 [expr {$xc - 1.53}] 10.55 1 0 1
     lt_nm XMH1 [expr {$xc - 0.51}] 10.95 0.5 1 0
     lt_nm XMH2 $xc 10.95 0.5 0 1
@@ -150,9 +150,8 @@ proc draw_latch {} {
     lt_v1 $tRB2 10.05
     lt_m2 [expr {$tRB2 - 0.1}] 0.9 [expr {$tRB2 + 0.1}] 13.1
     lt_m2 [expr {$tRB2 - 0.15}] 9.9 [expr {$tRB2 + 0.15}] 10.7
-    lt_m2 [expr {$xc + 1.5}] 0.9 [expr {$tRB2 + 0.1}] 1.1
 
-    # ---------------- P1 row
+    # P1 row
     lt_pm XMQ1 [expr {$xc - 2.55}] 12.45 0.5 0 1
     lt_pm XMS3 [expr {$xc - 1.53}] 12.45 1 1 0
     lt_pm XMX1 [expr {$xc - 0.51}] 12.45 1 1 0
@@ -189,7 +188,7 @@ proc draw_latch {} {
     lt_v12 $xc 23.7
     lt_landing $xc 23.7
 
-    # ---------------- P2: precharge pair XMR1 [A] EN [VDD] + XMR2 [VDD] EN [B]
+    # P2: precharge pair XMR1 [A] EN [VDD] + XMR2 [VDD] EN [B]
     lt_pm XMR1 [expr {$xc - 0.51}] 14.3 0.5 1 0
     lt_pm XMR2 $xc 14.3 0.5 1 0
     lt_m1 [expr {$xc - 0.85}] 14.92 [expr {$xc + 0.85}] 15.12
@@ -200,7 +199,7 @@ proc draw_latch {} {
     lt_m3 $tEN 15.2 [expr {$xc + 0.7}] 15.4
     lt_v2 $tEN 15.3
 
-    # ---------------- columns across the well edge
+    # columns across the well edge
     lt_column XMONN 1 XMONP 2 [expr {$xc - 5.61}] r 1
     lt_column XMYN1 0.5 XMYP1 2 [expr {$xc - 4.59}] r 1
     lt_column XMYN2 0.5 XMYP2 2 [expr {$xc + 3.06}] l 0
@@ -270,7 +269,7 @@ proc draw_latch {} {
         set pins(latch.$net) [list [snap $x] 22.4 metal3]
     }
 
-    # ---------------- XMF (hold footer) under N1: XMF2 [VSS] EN [F] + XMF1 [F] RDY [H]
+    # XMF (hold footer) under N1: XMF2 [VSS] EN [F] + XMF1 [F] RDY [H]
     lt_nm XMF2 [expr {$xc - 1.02}] 8.3 1 1 0
     lt_nm XMF1 [expr {$xc - 0.51}] 8.3 1 0 1
     lt_v1 $xc 8.8
@@ -285,7 +284,7 @@ proc draw_latch {} {
     lt_v12 [expr {$xc - 0.255}] 8.0 v
     lt_m3 [expr {$xc - 0.255}] 7.9 $tRDY 8.1
 
-    # ---------------- input pair: XMI1 [DA] XP [S] + XMI2 [S] XN [DB], gates reached from below
+    # input pair: XMI1 [DA] XP [S] + XMI2 [S] XN [DB], gates reached from below
     lt_nm XMI1 [expr {$xc - 0.88}] 4.6 2 0 1 0.5
     lt_nm XMI2 $xc 4.6 2 0 1 0.5
     foreach {s y} {-1 1.4 1 3.6} {
@@ -295,14 +294,16 @@ proc draw_latch {} {
         lt_landing $x $y
     }
     # S: tail to the input pair on Metal2, then Metal3 and the S track up to XMP
+    # The Metal3 runs on past the centre over XN's gate as it passes over XP's on its way left;
+    # without that stub S couples more to XP than to XN.
     lt_v1 $xc 2.25
     lt_m2 [expr {$xc - 0.1}] 2.25 [expr {$xc + 0.1}] 6.3
     lt_v12 $xc 6.3
-    lt_m3 $tS 6.2 $xc 6.4
+    lt_m3 $tS 6.2 [expr {$xc + 0.5}] 6.4
     lt_v2 $tS 6.3
     lt_m2 [expr {$tS - 0.1}] 6.3 [expr {$tS + 0.1}] 14.45
 
-    # ---------------- tail: XMT2a [VSS] RDYB [T] + XMT1 [T] EN [S] EN [T] + XMT2b [T] RDYB [VSS]
+    # tail: XMT2a [VSS] RDYB [T] + XMT1 [T] EN [S] EN [T] + XMT2b [T] RDYB [VSS]
     lt_nm XMT2a [expr {$xc - 1.02}] 1.5 1.5
     lt_nm XMT1 [expr {$xc - 0.51}] 1.5 1.5 0 0 0.13 2
     lt_nm XMT2b [expr {$xc + 0.51}] 1.5 1.5
@@ -318,19 +319,22 @@ proc draw_latch {} {
     lt_m1 [expr {$xc - 0.64}] 3.11 [expr {$xc + 0.64}] 3.31
     lt_m1 [expr {$xc - 0.64}] 2.8 [expr {$xc - 0.38}] 3.31
     lt_m1 [expr {$xc + 0.38}] 2.8 [expr {$xc + 0.64}] 3.31
-    # EN gates joined in poly over the top, contact above the T strap, Metal1 to the EN track
+    # EN gates joined in poly over the top, then a poly strap under both risers to a contact left of XP
+    # Keep the strap symmetric about the centre: one that stops between the risers couples EN to XP
+    # many times more than to XN, and EN switches as the preamplifier starts to integrate.
     rect poly [expr {$xc - 0.32}] 3.25 [expr {$xc + 0.32}] 3.45
-    rect poly [expr {$xc - 0.15}] 3.25 [expr {$xc + 0.15}] 4.0
-    lt_pc $xc 3.85
-    lt_m1 $tEN 3.75 $xc 3.95
+    rect poly [expr {$xc - 0.1}] 3.25 [expr {$xc + 0.1}] 3.95
+    rect poly [expr {$xc - 2.0}] 3.8 [expr {$xc + 2.0}] 3.95
+    lt_pc [expr {$xc - 2.0}] 3.85
+    lt_m1 $tEN 3.75 [expr {$xc - 2.0}] 3.95
     lt_v1 $tEN 3.85
-    # RDYB gates joined in poly underneath, contact to the right, Metal2 from the RDYB track
-    rect poly [expr {$xc - 0.83}] 0.9 [expr {$xc + 1.65}] 1.1
-    lt_pc [expr {$xc + 1.5}] 1.0
-    lt_v1 [expr {$xc + 1.5}] 1.0
-    lt_m2 [expr {$tRB - 0.1}] 0.9 [expr {$xc + 1.5}] 1.1
+    # RDYB gates joined in poly underneath, contact on the right RDYB track
+    # Keep Metal2 out of this row: under the XP bus it couples RDYB to XP and not to XN.
+    rect poly [expr {$xc - 0.83}] 0.9 [expr {$xc + 2.7}] 1.1
+    lt_pc [expr {$xc + 2.55}] 1.0
+    lt_v1 [expr {$xc + 2.55}] 1.0
 
-    # ---------------- K stack (idle pull-down) at the lower left: XMK1 [IDLE] EN [K] + XMK2 [K] RDYB [VSS]
+    # K stack (idle pull-down) at the lower left: XMK1 [IDLE] EN [K] + XMK2 [K] RDYB [VSS]
     lt_nm XMK1 0.64 5.0 2 1 0
     lt_nm XMK2 1.15 5.0 2 1 0
     lt_m1 1.53 0.5 1.79 5.1
@@ -353,7 +357,7 @@ proc draw_latch {} {
     lt_m3 0.45 8.9 $tEN 9.1
     lt_v2 $tEN 9.0
 
-    # ---------------- tracks and XMP (tail park pair) near the top: XMP1 [VDD] EN [S] + XMP2 [S] RDYB [VDD]
+    # tracks and XMP (tail park pair) near the top: XMP1 [VDD] EN [S] + XMP2 [S] RDYB [VDD]
     lt_m2 [expr {$tEN - 0.1}] 3.85 [expr {$tEN + 0.1}] 15.3
     lt_m2 [expr {$tRB - 0.1}] 0.9 [expr {$tRB + 0.1}] 13.85
     lt_pm XMP1 $tEN 14.2 0.5 0 1
@@ -365,7 +369,7 @@ proc draw_latch {} {
     lt_v1 $tS 14.45
     foreach x [list $tEN $tRB] { lt_m1 [expr {$x - 0.13}] 14.4 [expr {$x + 0.13}] 23.5 }
 
-    # ---------------- port labels
+    # port labels
     label_at XP metal3 [expr {$xc - 0.44}] 2.5 1
     label_at XN metal3 [expr {$xc + 0.44}] 2.5 1
     label_at EN metal2 0.2 9.0 1

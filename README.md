@@ -144,15 +144,16 @@ fast_cold corners and holds every figure to the specification. Only a last line 
 
 `.ci/run` installs what the project uses and calls `make check`. Netlists, GDS and every run stay
 under `build/` and are never committed. `make plots` redraws `doc/staircase_typical.png` from the
-last typical staircase run, and `make layout-plot` redraws `doc/quantizer_layout.png`. The command
+last typical staircase run, and `make layout-plot` redraws `doc/quantizer_layout.png` and
+`doc/quantizer_slice.png`. The command
 benches run their decks on every core when run alone and one at a time under `make check`
 (`FOYSAR_WORKERS`).
 
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells: clkbuf, bootswitch, dac, driver, preamp, latch, ready |
-| `spice/` | `quantizer.spice` and `foysar.spice` above the leaf cells, and `wires/`, the estimated wire loads of each block |
-| `layout/` | the Magic script that draws the quantizer, and the GDS fix-up it needs |
+| `spice/` | `quantizer.spice` and `foysar.spice` above the leaf cells, and `wires/`, the estimated wire loads of the blocks that are not drawn |
+| `layout/` | the Magic scripts of the preamplifier, latch and ready cells and of the quantizer that places them, and the GDS fix-up they need |
 | `benches/` | ngspice decks and the command benches that run several decks |
 | `tools/` | measurement code: waveform reading, least-squares fit, coherent FFT, threshold and bracket search, settling estimate, offsets |
 | `signoff/` | the locked limits, the configurations `foysar.toml` and `quantizer.toml`, and the open items in `pending` |
