@@ -310,6 +310,21 @@ estimated wire loads, and CI is the clean-clone ``make check`` of commit 0e686bd
        (a copy of the quantizer bench at 0.5 V and +1 mV, schematic; the review's 0.52 and 0.26 ns
        were with a 4 µm resistor and D on B).
      - ``quantizer`` bench, both signs; DONE against D0 in the review
+   * - DR28
+     - The first drawing placed rows of generated devices, each in its own guard ring, and a
+       procedure assigned tracks and trunks to nets: 58,884 µm², 137 fF on XP, 110 fF on IDLE,
+       16 fF on each latch's A, and every decision step 1.9 times the schematic's at slow.
+     - serious
+     - the quantizer is drawn again by hand (doc/layout.md): one procedure a cell that places
+       generated devices and draws each wire at explicit coordinates, one tap strip a row, ten
+       abutted slices under Metal4 buses. 8,774 µm², zero DRC errors and an LVS match; every
+       internal latch and ready node at most 4.99 fF; XP 62.4 and XN 62.5 fF, above the 40 fF aimed
+       at (pending quantizer_wiring). At slow and 0.5 V common mode latch 10 decides 58.7 ns after
+       START on the extracted quantizer and 47.7 ns on the bare schematic, so a step takes 1.23
+       times the schematic's (1.16 at 0.03 V), within the 1.3 aimed at (``signoff sim
+       signoff/quantizer.toml quantizer --corner slow``, with and without ``--schematic``)
+     - row quantizer_area; ``quantizer`` bench on the extracted quantizer at every corner; every
+       converter bench but staircase_schematic
    * - DR29
      - A conversion costs about 1,000 time points, 89% of the time in 730 PSP evaluations a point,
        600 of them in the latches and ready cells.

@@ -25,10 +25,10 @@ join by abutment.
 |---|---|---|
 | preamp | 1 | 14.5 × 35.9 |
 | latch | 10 | 14.55 × 24.0 |
-| ready_50, ready_45, ready_38, ready_10 | 1, 3, 5, 1 | 8.2 × 24.0 |
+| ready_50, ready_45, ready_42, ready_10 | 1, 3, 5, 1 | 8.2 × 24.0 |
 | quantizer | 1 | 244.4 × 35.9, 8,774 µm² |
 
-The ready cells differ only in their delay resistor (50, 45, 38 and 10 µm of rppd), and ready_10
+The ready cells differ only in their delay resistor (50, 45, 42 and 10 µm of rppd), and ready_10
 ties its NEXT input to VSS and gives DONE. Edge connections are Metal2 stubs that end exactly on
 the cell edge: EN at y = 9.0 µm, RDY at 10.0 µm and RDYB at 11.0 µm.
 
@@ -61,17 +61,22 @@ rows. Every unit faces its source strips towards the centre line, on which XP, T
 three Metal2 lines. The strips of the pair carry contacts over the middle 4 µm of each finger only
 and no Metal2, because full strips beside TAIL put 34 fF on each of XP and XN. The cross pair is
 interleaved A B B A in 6 µm fingers, the resets and the equaliser (two 2 µm halves) stand in mirror
-positions, and the tail device sits on the centre line above the pair. Two extra n-taps between
+positions, and the tail device sits on the centre line above the pair. The PRE bar and the
+crossing of TOPP and TOPN are placed so that XP and XN each couple to PRE and to their own plate
+within 0.05 fF of the other, because PRE swings the whole supply at every reset edge. Two extra n-taps between
 the input rows keep every p+ active area within 20 µm of a tie (rule LU.a).
 
 **Latch.** The seven matched pairs (input pair, switches, precharge, cross pairs and hold pair)
 stand symmetric about one centre line, with A, B, DA and DB crossing straight from the NMOS row to
 the PMOS row on Metal1. The output inverters, the D buffer and the ready NAND and inverter stand as
 columns across the well edge with one poly gate each. The tail is drawn as XMT2 in two halves
-around XMT1. RDYB has a second Metal2 track beside DB to match the one beside DA.
+around XMT1. RDYB has a second Metal2 track beside DB to match the one beside DA. The enable and
+RDYB reach the tail gates through poly straps that cross the XP and XN risers alike, since a Metal1
+strap that crossed only XP's riser left latches 1 to 5 deciding the wrong sign of a -1 mV input at
+0.03 V common mode at slow_fast (quantizer bench, extracted).
 
 **Ready cell.** The delay resistor is straight rppd segments of one length in series, joined on
-Metal1 (6 × 8.335, 6 × 7.5, 6 × 6.335 and 2 × 5.0 µm), with both ends at the top beside the RDY
+Metal1 (6 × 8.335, 6 × 7.5, 6 × 7.0 and 2 × 5.0 µm), with both ends at the top beside the RDY
 stub and the RC node. The capacitor sits over the PMOS row, and its top plate drops through a via
 just below the bottom plate straight onto RC.
 
@@ -83,17 +88,18 @@ and every ready cell of one length gives the same figures within 0.02 fF.
 
 | net | fF | net | fF |
 |---|---|---|---|
-| XP | 63.0 | XN | 62.5 |
+| XP | 62.4 | XN | 62.5 |
 | IDLE | 64.7 | RST | 32.5 |
-| A, B (each latch) | 3.77, 3.66 | DA, DB | 2.04, 1.87 |
-| S | 4.97 | other latch nodes (T, H, F, Y, DX, K) | 0.33 to 1.69 |
-| RDY | 6.3 | RDYB | 10.1 |
-| EN2 to EN10 | 8.8 | RC | 3.4 |
-| ENB, U | 1.0 | preamplifier TAIL, PRE | 14.4, 10.6 |
+| A, B (each latch) | 3.80, 3.67 | DA, DB | 2.03, 1.87 |
+| S | 4.99 | other latch nodes (T, H, F, Y, DX, K) | 0.33 to 1.69 |
+| RDY | 6.3 | RDYB | 9.6 |
+| EN2 to EN10 | 8.9 | RC | 3.4 |
+| ENB, U | 1.0 | preamplifier TAIL, PRE | 14.4, 10.5 |
 
-XP and XN are within 0.54 fF of each other but above the 40 fF aimed at. Of each, 13.6 fF are in
-the preamplifier, 1.07 fF in each latch and the rest on the 229 µm bus between its shields.
-Thinner buses or one shield fewer lowered them to 48 to 56 fF but pulled them 2.1 fF apart. Of RC's
+XP and XN are within 0.1 fF of each other but above the 40 fF aimed at. Of each, 13.6 fF are in
+the preamplifier, 1.01 fF in each latch and the rest on the 229 µm bus between its shields.
+Thinner buses or one shield fewer lowered them to 48 to 56 fF but pulled them 2.1 fF apart, and a
+spine on Metal5 gave 64.5 and 63.1 fF with shields and 45.0 and 41.9 fF without. Of RC's
 3.4 fF, about 1.3 fF is the kit's capacitor cell itself (its top plate to substrate and to the
 bottom plate), which Magic counts beside the capacitor device.
 
