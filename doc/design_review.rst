@@ -493,6 +493,77 @@ settling estimate read 2.0 LSB at one enable, an integration error (DR23); the s
 RELTOL 1e-4, gives the same codes and 0.0091 LSB there. The case is closed. The other runs of the
 table predate the latch change and were not repeated.
 
+The leaner decision chain and its drawing were run again at the same crossings, each block's
+shortest bench once, with the converter benches on the extracted quantizer and 42 µm resistors for
+bits 5 to 9 (the benches and corners of ``make crossings``, run by ``signoff sim`` on the files of
+commit c88d68b, outside CI). driver_settling and switch_stress
+gave the same figures as above, since their benches did not change. The settling errors are those
+that the settling rows print.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 16 18 18
+
+   * - corner
+     - preamp gain, latch 1 / 10
+     - quantizer wrong / missing
+     - settle_error (LSB)
+     - settle_error_late (LSB)
+   * - slow_hot (ss, 1.08 V, 125 C, wcs)
+     - 52.5 / 51.2
+     - 0 / 0
+     - 0.053
+     - 0.0445, missed
+   * - fast_low_hot (ff, 1.08 V, 125 C, bcs)
+     - 52.0 / 27.1
+     - 0 / 0
+     - 0.157
+     - 0.0349
+   * - fast_low_cold (ff, 1.08 V, -40 C, bcs)
+     - 64.4 / 53.4
+     - 0 / 0
+     - 0.204
+     - 0.0398
+   * - slow_fast (sf, 1.2 V, 27 C)
+     - 92.1 / 30.2
+     - 0 / 0
+     - 0.022
+     - 0.0127
+   * - fast_slow (fs, 1.2 V, 27 C)
+     - 74.4 / 74.9
+     - 0 / 0
+     - 0.074
+     - 0.0154
+   * - slow_short_delay (ss, 1.08 V, -40 C, bcs)
+     - 62.2 / 91.3
+     - 0 / 0
+     - 0.681, missed
+     - 0.681, missed
+   * - fast_long_delay (ff, 1.32 V, -40 C, wcs)
+     - 89.9 / 56.0
+     - 0 / 0
+     - 0.038
+     - 0.0231
+
+latch_load balance stayed under 0.0003 fF. Two crossings miss a settling row, and both are listed
+in ``signoff/pending`` (crossing_slow_short_delay, crossing_slow_hot). At slow_hot one enable of
+latch 10, in one of the three conversions, reads 0.0445 LSB, and every other enable 0.023 LSB or
+less. At slow_short_delay the ready delays are a third shorter than at the slow corner, because
+rppd and cap_cmim are both at their low end, while the DAC and the reset kick follow the slow
+transistors. The estimate there reads 0.20 to 0.68 LSB at latches 2 to 10, with eight tails that are
+not exponential. ``settling_check`` on the schematic before the drawing, which compares the plates
+at each enable with those of a run whose delay capacitors have 2.25 times the area, gave 0.62 LSB
+at latch 2 and 0.23 to 0.30 LSB at latches 6 to 10, so the miss is real even where the estimate
+reads high. Every code of the settling bench and every decision of the quantizer bench was right
+there. A delay that tracks the transistors rather than the passives is needed to close it.
+
+The same crossings on the schematic of the leaner chain, before the drawing and with 38 µm
+resistors, missed settle_error_late at fast_low_hot (0.058 LSB) and fast_low_cold (0.056 LSB), and
+settle_error at fast_low_cold (0.299 LSB); the 42 µm resistors, which the drawn chain needed at slow
+(failure note on late settling on the drawn chain), brought both within their limits. On the first
+hand drawing, before XP and XN were coupled alike to the enables (failure note on unequal coupling
+of XP and XN), the quantizer bench took 5 wrong decisions at slow_fast and 1 at fast_low_hot.
+
 Review of the changes
 ---------------------
 

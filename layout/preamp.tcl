@@ -135,20 +135,15 @@ proc draw_preamp {} {
         rect metal1 [expr {$x - 0.13}] 27.0 [expr {$x + 0.13}] 29.85
     }
 
-    # strip contacts up to metal3
-    foreach {dx y} {-2.63 8.85 -1.61 8.85 1.61 8.85 2.63 8.85
-                    -2.12 18.1 -1.10 18.1 1.10 18.1 2.12 18.1} {
-        set x [expr {$xc + $dx}]
-        via via1 $x $y
-        rect metal2 [expr {$x - 0.1}] [expr {$y - 0.47}] [expr {$x + 0.1}] [expr {$y + 0.25}]
-        via via2 $x $y
-    }
-    foreach {dx y} {-2.63 21.0 -1.61 21.0 1.61 21.0 2.63 21.0
-                    -2.12 29.6 -1.10 29.6 1.10 29.6 2.12 29.6} {
-        set x [expr {$xc + $dx}]
-        via via1 $x $y
-        rect metal2 [expr {$x - 0.1}] [expr {$y - 0.2}] [expr {$x + 0.1}] [expr {$y + 0.52}]
-        via via2 $x $y
+    # strip contacts up to metal3, lower row then upper row
+    foreach {y below above} {8.85 0.47 0.25 18.1 0.47 0.25 21.0 0.2 0.52 29.6 0.2 0.52} {
+        set columns [expr {$y == 8.85 || $y == 21.0 ? {-2.63 -1.61 1.61 2.63} : {-2.12 -1.10 1.10 2.12}}]
+        foreach dx $columns {
+            set x [expr {$xc + $dx}]
+            via via1 $x $y
+            rect metal2 [expr {$x - 0.1}] [expr {$y - $below}] [expr {$x + 0.1}] [expr {$y + $above}]
+            via via2 $x $y
+        }
     }
 
     # lower row drains

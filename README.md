@@ -84,22 +84,24 @@ direct comparison against fully settled plates within 0.005 LSB (failure note on
 estimate; design review, DR23). The hold_droop bench also runs at RELTOL 1e-3 and reads high by
 0.03 to 0.05 LSB (0.0203 LSB at 1e-4 in a review run).
 
-The quantizer is drawn (doc/layout.md), but the drawing is that of the previous decision chain, and
-`signoff/quantizer.toml` checks it against that chain's schematic (layout/quantizer_drawn.spice):
-zero DRC errors and an LVS match, 58,884 µm², the strap fault caught (CI). Its quantizer bench on
-the extracted netlist decided all 40 decisions right at typical, fast and fast_cold and missed 10
-and took 8 wrong at slow (CI), as before. The converter benches simulate the leaner chain on its
-schematic until it is drawn again.
+The quantizer is drawn by hand (doc/layout.md): the preamplifier, ten latches and ten ready cells
+with their delay resistors in 8,774 µm², zero DRC errors and an LVS match against its schematic,
+and the common-centroid fault caught by LVS (CI). Every converter bench but staircase_schematic
+simulates its extracted netlist, and so do the quantizer, preamp_gain and reset_residue benches;
+latch_division and latch_load keep the leaf schematics. The preamplifier, latch and ready cells
+have no estimated wire loads any more. XP and XN carry 62.4 and 62.5 fF of wiring, above the 40 fF
+aimed at (pending quantizer_wiring), and no internal node of a latch or ready cell carries more than
+4.99 fF.
 
-The decision chain was rebuilt on the schematic (design review, after the drawing). Each latch reads
-its own nodes for ready, takes the pin D from a buffer of P, and parks its input drains and tail
-node the same way in every state, and each ready cell's delay resistor is chosen for its bit
-(50 µm for bit 1, 45 µm for bits 2 to 4, 38 µm for bits 5 to 9, 10 µm for latch 10, which gives
-DONE). The latch has 36 devices and the ready cell 7 (39 and 16 before), 583 in the converter
-against 703. At slow and 0.5 V common mode a step takes 5.3 to 5.6 ns with wire loads (7.0 ns
-before) and latch 10 decides 51.9 ns after START, 35.3 ns at 0.03 V (sim, quantizer bench). The
-delays must outlast the preamplifier's reset kick, so the step is above the 4 ns aimed at (pending
-chain_step).
+The decision chain was rebuilt on the schematic before it was drawn (design review, after the
+drawing). Each latch reads its own nodes for ready, takes the pin D from a buffer of P, and parks
+its input drains and tail node the same way in every state, and each ready cell's delay resistor
+is chosen for its bit (50 µm for bit 1, 45 µm for bits 2 to 4, 42 µm for bits 5 to 9, 10 µm for
+latch 10, which gives DONE). The latch has 36 devices and the ready cell 7 (39 and 16 before), 583
+in the converter's schematic against 703. At slow and 0.5 V common mode latch 10 decides 58.7 ns
+after START on the extracted quantizer and 47.7 ns on the bare schematic, a step of 6.06 and 4.95
+ns, so a drawn step takes 1.23 times a bare one (sim). The delays must outlast the preamplifier's
+reset kick, so the step is above the 4 ns aimed at (pending chain_step).
 
 Every open row is listed with its reason in `signoff/pending`, which also lists the parts not built
 yet (the real-number model and its planted fault), the review's open case and the integrator stalls
