@@ -57,11 +57,13 @@ def main():
     corner = run.Corner.from_environment()
     extra = probed_converter()
     decks = [(corner.folder / "unit" / "unit.sp", unit_deck(corner, corner.folder / "unit" / "waves.txt"))]
+    # at reltol 1e-3 the probe charges carry 0.03 to 0.05 lsb of integration error
     for name, offset in (("above", OFFSET_LSB), ("below", -OFFSET_LSB)):
         path = corner.folder / name / "droop.sp"
         text = run.converter_deck(
             corner, [offset * run.LSB], path.with_name("waves.txt"), f"hold droop, inp {name} inn",
             extra_save=("v.xadc.vleakp#branch", "v.xadc.vleakn#branch"), top="foysar_probe", extra=extra,
+            option=run.TIGHT,
         )
         decks.append((path, text))
     run.run_decks(decks)
