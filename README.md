@@ -32,48 +32,53 @@ kicked below VSS, so they leak little into the plate that falls at the first ste
 
 ## Results
 
-No figure below comes from an extracted layout or from the model. Each names its run, and every run
-simulates the schematic (leaf cells as xschem netlists with estimated wire loads). `CI` is the
-whole `.ci/run` of commit 214ae3a in a clean clone with an empty HOME on this 8-core machine, with
-nothing else running. It took 41 minutes 37 seconds and ended SIGNOFF OPEN on both
-configurations, with every failure listed in `signoff/pending`. `sim` is a `signoff sim` run of the
-quantizer bench on the same circuits.
+The converter benches simulate the extracted quantizer (Magic, capacitance only) with the rest of
+the converter on its schematic, and no figure comes from the model, which is not built. Each figure
+names its run and says where it comes from. `CI` is the whole `.ci/run` of commit 70fe395 in a
+clean clone with an empty HOME on this 8-core machine, with nothing else running. It ended SIGNOFF
+PASS on the quantizer configuration and SIGNOFF OPEN on the converter's, with every failure listed
+in `signoff/pending`. `sim` is a `signoff sim` run of the quantizer bench.
 
 | row | limit | figure | where | run | status |
 |---|---|---|---|---|---|
-| staircase_typical | 2 LSB | 0.544 LSB | typical | CI | met |
-| staircase | 4 LSB | 0.544 (typical), 0.530 (slow), 0.797 (fast), 0.712 LSB (fast_cold) | every corner | CI | met on the schematic, not with the drawn quantizer, whose latches 7 to 10 do not decide before CLK rises at slow |
-| conversion_time | 60 ns | 37.7 ns at -40 C, 40.0 ns at 125 C | slow | CI | met on the schematic, not with the drawn quantizer, whose latches 7 to 10 do not decide before CLK rises at slow |
-| conversion_time_stretch | 40 ns | 39.98 ns at 125 C | slow | CI | met on the schematic, not with the drawn quantizer (stretch, gates nothing) |
-| threshold_spread | 2 LSB | 0.45 to 0.91 LSB at each of typical, slow and fast, bounds from brackets of at most 0.5 LSB | typical, slow, fast, 20 samples each | CI | met on the schematic |
-| sfdr | 66 dB | 72.4 dB (fast, -40 C) to 83.5 dB (slow, -40 C) | typical, slow, fast at -40 and 125 C | CI | met on the schematic |
+| staircase_typical | 2 LSB | 0.531 LSB | typical, schematic | CI | met |
+| staircase | 4 LSB | 0.549 (typical), 0.561 (slow), 0.682 (fast), 0.591 LSB (fast_cold) | every corner, extracted quantizer | CI | met |
+| conversion_time | 60 ns | 40.5 ns at -40 C, 43.0 ns at 125 C | slow, extracted quantizer | CI | met |
+| conversion_time_stretch | 40 ns | 43.0 ns at 125 C | slow, extracted quantizer | CI | missed (stretch, gates nothing) |
+| threshold_spread | 2 LSB | 0.45 to 1.79 LSB (1.79 at fast, 1.14 at slow, 0.92 at typical), bounds from brackets of at most 0.5 LSB | typical, slow, fast, 20 samples each, extracted quantizer | CI | met |
+| sfdr | 66 dB | 72.4 dB (fast, -40 C) to 83.5 dB (slow, -40 C) | typical, slow, fast at -40 and 125 C, sample-and-hold on its schematic | CI | met |
 | sndr | 58 dB | none | | the model is not built | open |
-| power | 250 µW | 184.2 µW | typical | CI | met on the schematic |
+| power | 250 µW | 194.0 µW | typical, extracted quantizer | CI | met |
 | model_agreement | 1 LSB | none | | the model is not built | open |
 
-The typical staircase has 523.6 codes a volt, a full scale of 1.956 V peak to peak, and its slowest
-conversion takes 27.1 ns. The full scale is 1.958, 1.952 and 1.953 V at slow, fast and fast_cold. The thresholds of the mismatch bench come from
-decisions (design review, DR16), each bracketed to 0.5 LSB or less with first steps of 0.45 LSB, and
-the spread is bounded from the brackets' outer ends, so the figure can only read high. The mean of the ten thresholds, the untrimmed
-offset, has an rms over the 20 samples of 1.29 LSB at typical, 0.87 at slow and 2.74 at fast (CI).
+The typical staircase on the extracted quantizer has 522.8 codes a volt, a full scale of 1.959 V
+peak to peak, and its slowest conversion takes 29.1 ns (26.5 ns on the bare schematic). The full
+scale is 1.961, 1.955 and 1.956 V at slow, fast and fast_cold. The thresholds of the mismatch bench
+come from decisions (design review, DR16), each bracketed to 0.5 LSB or less with first steps of
+0.45 LSB, and the spread is bounded from the brackets' outer ends, so the figure can only read
+high. The mean of the ten thresholds, the untrimmed offset, has an rms over the 20 samples of 0.71
+LSB at typical, 0.76 at slow and 0.96 at fast (CI).
 
-The project's own rows hold the plan's block budgets and the cases of the design review.
+The project's own rows hold the plan's block budgets and the cases of the design review. A row
+marked schematic runs on the leaf schematics or without the quantizer, and every other row on the
+extracted quantizer.
 
 | row | limit | figure | where | run | status |
 |---|---|---|---|---|---|
-| preamp_gain_latch1, _latch10 | at least 6 | 32.4 (fast, latch 10) to 103.6 (fast_cold, latch 1) | every corner | CI | met |
-| latch_load_balance | 0.1 fF | 0.0026 fF at most | every corner | CI | met |
-| quantizer_wrong, _missing | 0 | 0 and 0 | every corner | CI | met |
-| reset_residue | 0.1 LSB | 0.050 LSB | fast | CI | met |
-| latch_offset_division | at least 19 | at least 51 (the shift stayed within the 0.1 LSB bisection) | fast | CI | met |
-| settle_error | 0.25 LSB | 0.047 (typical), 0.077 (slow), 0.058 (fast), 0.125 LSB (fast_cold) | every corner | CI | met |
-| settle_error_late | 0.04 LSB | 0.019 (typical), 0.029 (slow), 0.013 (fast), 0.025 LSB (fast_cold) | every corner | CI | met |
-| driver_settling | 0.6 ns | 1.00 to 1.36 ns | every corner | CI | open |
-| hold_droop | 0.1 LSB | 0.082 LSB | fast | CI | met |
-| topplate_hd3 | -72 dBc | -104.6 dBc (slow) at worst | typical, slow, fast | CI | met |
-| boost_track_time | 1 µs | 4.82 µs | fast | CI | met |
-| switch_ron | 30 Ω | 18.7 Ω | fast | CI | met |
-| switch_stress | 1.32 V | 1.573 V for about 60 ps | fast | CI | open |
+| preamp_gain_latch1, _latch10 | at least 6 | 33.0 (fast, latch 10) to 91.6 (slow, latch 10) | every corner | CI | met |
+| latch_load_balance | 0.1 fF | 0.0010 fF at most | every corner, schematic | CI | met |
+| quantizer_wrong, _missing | 0 | 0 and 0 | every corner, and slow_fast in the quantizer configuration | CI | met |
+| quantizer_area | 15,000 µm² | 8,774 µm² | layout | CI | met |
+| reset_residue | 0.1 LSB | 0.0998 LSB | fast | CI | met |
+| latch_offset_division | at least 19 | at least 51 (the shift stayed within the 0.1 LSB bisection) | fast, schematic | CI | met |
+| settle_error | 0.25 LSB | 0.040 (typical), 0.061 (slow), 0.051 (fast), 0.090 LSB (fast_cold) | every corner | CI | met |
+| settle_error_late | 0.04 LSB | 0.010 (typical), 0.023 (slow), 0.009 (fast), 0.013 LSB (fast_cold) | every corner | CI | met |
+| driver_settling | 0.6 ns | 1.00 to 1.36 ns | every corner, schematic | CI | open |
+| hold_droop | 0.1 LSB | 0.023 LSB | fast | CI | met |
+| topplate_hd3 | -72 dBc | -108.8 dBc (slow) at worst | typical, slow, fast | CI | met |
+| boost_track_time | 1 µs | 4.82 µs | fast, schematic | CI | met |
+| switch_ron | 30 Ω | 18.7 Ω | fast, schematic | CI | met |
+| switch_stress | 1.32 V | 1.573 V for about 60 ps | fast, schematic | CI | open |
 
 The latch inputs are 2/0.5 µm, so the offset division must be 19, not 13.
 
@@ -81,8 +86,10 @@ The settle_error row reads the settling bench, three conversions with large earl
 1e-4. Read from the staircase at RELTOL 1e-3 it had been 0.342 LSB at typical, because the plates'
 tails there carry about 0.1 LSB of integration error. At RELTOL 1e-4 the estimate agreed with a
 direct comparison against fully settled plates within 0.005 LSB (failure note on the settling
-estimate; design review, DR23). The hold_droop bench also runs at RELTOL 1e-3 and reads high by
-0.03 to 0.05 LSB (0.0203 LSB at 1e-4 in a review run).
+estimate; design review, DR23). The hold_droop bench runs at RELTOL 1e-4 too, since at 1e-3 it read
+0.129 LSB on the extracted quantizer (failure note on the hold droop at the loose tolerance). The
+reset residue meets its row by 0.0002 LSB; it was 0.180 LSB before XP and XN were coupled alike in
+the drawing (failure note on unequal coupling of XP and XN).
 
 The quantizer is drawn by hand (doc/layout.md): the preamplifier, ten latches and ten ready cells
 with their delay resistors in 8,774 µm², zero DRC errors and an LVS match against its schematic,
@@ -102,6 +109,14 @@ in the converter's schematic against 703. At slow and 0.5 V common mode latch 10
 after START on the extracted quantizer and 47.7 ns on the bare schematic, a step of 6.06 and 4.95
 ns, so a drawn step takes 1.23 times a bare one (sim). The delays must outlast the preamplifier's
 reset kick, so the step is above the 4 ns aimed at (pending chain_step).
+
+Each block's shortest bench also ran once on the drawn chain at seven corners that cross process,
+supply, temperature and passives (`make crossings`, outside CI; design review, crossed corners).
+Every row held there as at the locked corners, apart from driver_settling and switch_stress, which
+are open everywhere, and two settling rows. With slow transistors and both passives at their low
+end (slow_short_delay), the ready delays are a third shorter than at slow and the plates are 0.2 to
+0.7 LSB from settled when latches 2 to 10 fire. At slow_hot one enable reads 0.0445 LSB against the
+0.04 of settle_error_late. Both are listed in `signoff/pending`.
 
 Every open row is listed with its reason in `signoff/pending`, which also lists the parts not built
 yet (the real-number model and its planted fault), the review's open case and the integrator stalls
@@ -164,31 +179,29 @@ benches run their decks on every core when run alone and one at a time under `ma
 
 ## Simulation cost
 
-A conversion of the whole converter takes about 890 to 960 time points at RELTOL 1e-3 (CI, 894 at
-typical, 915 at slow, 891 at fast and 959 at fast_cold, stalled runs included), against 976 to 1,484
-with the previous chain, with 583 PSP 103 transistors evaluated at every point instead of 703. The
-figures below are from CI. Where a bench prints its CPU time the table gives it, and otherwise the
-minutes from the run's first file to its last, each run being one ngspice process on a core of its
-own.
+A conversion of the whole converter on the extracted quantizer takes about 810 to 1,180 time points
+at RELTOL 1e-3 (CI, 817 at typical, 837 at slow, 809 at fast and 1,181 at fast_cold, stalled runs
+included), with 583 PSP 103 transistors in the schematic and 631 evaluated at every point, because
+Magic extracts each finger of a multi-finger device as a device of its own. The figures below are
+from CI. Where a bench prints its CPU time the table gives it, and otherwise the minutes from the
+run's first file to its last, each run being one ngspice process on a core of its own.
 
 | bench | runs in `make check` | minutes of one run |
 |---|---|---|
-| staircase (four decks, one at a time) | 5 | 17.0 (fast) to 21.1 (slow), CPU |
-| mismatch (one converter conversion, then 2 or 3 harness rounds) | 60 | 0.8 to 2.9, CPU, 80 for the 60 samples |
-| conversion (one first decision a round, then 3 conversions) | 2 | 4.9 (-40 C) and 2.5 (125 C), CPU |
-| latch_division | 1 | 5.1, CPU |
-| settling (four conversions at RELTOL 1e-4) | 4 | 2.0 to 2.4 |
-| sample_hold (RELTOL 1e-5, full amplitude) | 6 | 3.3 to 4.5 |
-| quantizer, boost_hold and the other block benches | 4 each, or 1 to 3 | under 7 each |
+| staircase (four decks, one at a time) | 5 | 21.2 (fast) to 28.0 (fast_cold), CPU |
+| mismatch (one converter conversion, then 2 or 3 harness rounds) | 60 | 1.1 to 4.3, CPU, 119 for the 60 samples |
+| conversion (one first decision a round, then 3 conversions) | 2 | 5.1 (-40 C) and 3.2 (125 C), CPU |
+| latch_division | 1 | 3.9, CPU |
+| quantizer, in each configuration | 4 and 5 | under 3 each |
+| settling, hold_droop, sample_hold and the other block benches | 1 to 6 each | under 7 each |
 
 Under `make check` the two configurations run side by side, `signoff/quantizer.toml` with two runs
 at a time and `signoff/foysar.toml` on the remaining cores, so no more ngspice processes run than
-there are cores (at most 8 in CI, counted every 2 seconds). The whole `.ci/run` took 41 minutes 37
-seconds. The same run of commit 1a748d8, which changed only documents and `signoff/pending`, took
-45 minutes 16 seconds, with at most 8 ngspice processes and the same figures in every row.
+there are cores (at most 8 in CI). The whole `.ci/run` of commit 270ca58, which differs from 70fe395
+only in the hold_droop bench's tolerance, took 52 minutes 9 seconds and failed on hold_droop alone.
 
-Converter decks stall now and then with 'Timestep too small ... trouble with node "vref"' (12 of
-the staircase decks and 3 conversion decks in CI). The cause is Newton divergence
+Converter decks stall now and then with 'Timestep too small ... trouble with node "vref"' (17 of
+the staircase decks and no conversion deck in CI). The cause is Newton divergence
 inside PSP 103, which has no voltage limiting, retried by ngspice from the NaN iterate (design
 review, DR30, and the failure note on the stall at VREF). A stalled staircase deck keeps the
 conversions it finished and converts only the rest in a new deck. Any other deck that stalls is run
