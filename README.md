@@ -197,8 +197,9 @@ run's first file to its last, each run being one ngspice process on a core of it
 
 Under `make check` the two configurations run side by side, `signoff/quantizer.toml` with two runs
 at a time and `signoff/foysar.toml` on the remaining cores, so no more ngspice processes run than
-there are cores (at most 8 in CI). The whole `.ci/run` of commit 270ca58, which differs from 70fe395
-only in the hold_droop bench's tolerance, took 52 minutes 9 seconds and failed on hold_droop alone.
+there are cores. The whole `.ci/run` of commit 70fe395 took 51 minutes 27 seconds. The run of
+commit 270ca58, which differs only in the hold_droop bench's tolerance, took 52 minutes 9 seconds,
+gave the same figure in every other row and failed on hold_droop (0.129 LSB at RELTOL 1e-3).
 
 Converter decks stall now and then with 'Timestep too small ... trouble with node "vref"' (17 of
 the staircase decks and no conversion deck in CI). The cause is Newton divergence
