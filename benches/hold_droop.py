@@ -57,7 +57,8 @@ def main():
     corner = run.Corner.from_environment()
     extra = probed_converter()
     decks = [(corner.folder / "unit" / "unit.sp", unit_deck(corner, corner.folder / "unit" / "waves.txt"))]
-    # at reltol 1e-3 the probe charges carry 0.03 to 0.05 lsb of integration error
+    # at reltol 1e-3 the probe charges carry integration error, 0.03 to 0.05 lsb on the schematic and
+    # about 0.1 lsb on the extracted quantizer
     for name, offset in (("above", OFFSET_LSB), ("below", -OFFSET_LSB)):
         path = corner.folder / name / "droop.sp"
         text = run.converter_deck(
